@@ -1,0 +1,72 @@
+word-line pump start-up, regulation and load step
+.include ../circuits/wlpump.spice
+
+* supply and bench inputs through their source impedance
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vreference reference 0 {vref}
+rreference reference vref 1k
+ibias 0 ibias {ibias}
+venable enable 0 pulse(0 {vdd} 1u 1n 1n 1 2)
+renable enable en 1k
+vselect select 0 {sel*vdd}
+rselect select sel 1k
+
+* load: 10 uA from enable, 200 uA from 6 us with a 10 ns edge
+cload vboot 0 100p
+iload vboot 0 pwl(0 0 1u 0 1.01u 10u 6u 10u 6.01u 200u)
+
+xdut vdd 0 vboot vref ibias en sel wlpump
+
+.control
+set num_threads=1
+save v(vboot) v(en) v(vdd) v(xdut.xcore.v1)
+foreach s 0 1 2 3 4
+  save v(xdut.p{$s}) v(xdut.pb{$s})
+  save v(xdut.xcore.xs{$s}.a1) v(xdut.xcore.xs{$s}.b1) v(xdut.xcore.xs{$s}.n1)
+  save v(xdut.xcore.xs{$s}.a2) v(xdut.xcore.xs{$s}.b2) v(xdut.xcore.xs{$s}.n2)
+end
+tran 0.1n 9u 0 1n
+
+let vboot = v(vboot)
+let en = v(en)
+let vdd = v(vdd)
+let v1 = v(xdut.xcore.v1)
+
+* largest terminal-to-terminal voltage of the hv and lv devices
+* The lv devices all sit between VDD and VSS, so their worst pairs are the rails and the phase lines.
+let hv = 0 * vboot
+let lv = abs(vdd)
+let forward = 0 * vboot - 10
+foreach s 0 1 2 3 4
+  let a1 = v(xdut.xcore.xs{$s}.a1)
+  let b1 = v(xdut.xcore.xs{$s}.b1)
+  let n1 = v(xdut.xcore.xs{$s}.n1)
+  let a2 = v(xdut.xcore.xs{$s}.a2)
+  let b2 = v(xdut.xcore.xs{$s}.b2)
+  let n2 = v(xdut.xcore.xs{$s}.n2)
+  let p = v(xdut.p{$s})
+  let pb = v(xdut.pb{$s})
+  foreach pair a1-b1 a1-vdd b1-vdd v1-a1 v1-b1 v1-n1 a1-n1 b1-n1 a2-b2 a2-v1 b2-v1 vboot-a2 vboot-b2 vboot-n2 a2-n2 b2-n2
+    let d = abs({$pair})
+    let hv = (hv + d + abs(hv - d)) / 2
+  end
+  foreach pair p pb p-vdd pb-vdd
+    let d = abs({$pair})
+    let lv = (lv + d + abs(lv - d)) / 2
+  end
+
+  * p+ diffusions against their shared n-well
+  foreach pair a1-n1 b1-n1 v1-n1 a2-n2 b2-n2 vboot-n2
+    let d = {$pair}
+    let forward = (forward + d + abs(forward - d)) / 2
+  end
+end
+let stress = 100 * (hv / 3.3 + lv / 1.65 + abs(hv / 3.3 - lv / 1.65)) / 2
+
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata function.txt vboot en stress forward
+.endc
+.end

@@ -1,0 +1,42 @@
+word-line pump regulation at a steady load
+.include ../circuits/wlpump.spice
+
+* supply and bench inputs through their source impedance
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vreference reference 0 {vref}
+rreference reference vref 1k
+ibias 0 ibias {ibias}
+venable enable 0 {vdd}
+renable enable en 1k
+vselect select 0 {sel*vdd}
+rselect select sel 1k
+
+* load
+cload vboot 0 100p
+iload vboot 0 {iload}
+
+xdut vdd 0 vboot vref ibias en sel wlpump
+
+* start 1 % under the target, so the first burst begins at once
+.ic v(vboot)={0.99*(2.2+0.5*sel)} v(xdut.xcore.v1)={0.99*(1.6+0.4*sel)}
+
+* 3 us under load; with no load long enough for three bursts at the slowest leakage
+.csparam stop={iload > 0 ? 3u : 50u}
+.csparam maxstep={iload > 0 ? 1n : 2n}
+
+.control
+set num_threads=1
+save v(vboot) v(xdut.run) i(vsupply)
+
+tran 0.1n $&stop 0 $&maxstep
+
+let vboot = v(vboot)
+let idd = -i(vsupply)
+let run = v(xdut.run)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata regulate.txt vboot idd run
+.endc
+.end

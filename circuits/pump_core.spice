@@ -1,0 +1,77 @@
+.subckt pump_slice VDD VSS V1 VBOOT P PB
+
+* stage 1 flying capacitors
+* 2.0 pF from the end-of-transfer gate drive at ss_cold, not from 1/(fC)
+xca1 A1 P cap_cmim w=36.5u l=36.5u
+xcb1 B1 PB cap_cmim w=36.5u l=36.5u
+
+* stage 1 input switches, isolated p-well on VDD
+* The kit's MOS subcircuits compute junction areas and perimeters from w and ng.
+* 24 um: at ss_cold a wider switch cost more swing in plate capacitance than it saved in resistance
+xna1 A1 B1 VDD VDD sg13_hv_nmos w=24u l=0.6u ng=4
+xnb1 B1 A1 VDD VDD sg13_hv_nmos w=24u l=0.6u ng=4
+xia1 VDD VDD VSS isolbox w=14u l=18u
+
+* stage 1 output switches in the shared well N1
+* 72 um: 48 and 96 um both gave less VBOOT at ss_cold in one range or the other
+xpa1 V1 B1 A1 N1 sg13_hv_pmos w=72u l=0.5u ng=12
+xpb1 V1 A1 B1 N1 sg13_hv_pmos w=72u l=0.5u ng=12
+
+* stage 1 well selectors
+* Each plate charges the well through a PMOS gated by the other plate, so the well follows the higher plate.
+xsa1 N1 B1 A1 N1 sg13_hv_pmos w=2u l=0.5u
+xsb1 N1 A1 B1 N1 sg13_hv_pmos w=2u l=0.5u
+* n-well to substrate junction, estimated
+xwa1 N1 VSS cparasitic c=50f
+
+* stage 2 flying capacitors, on the opposite phase to stage 1
+xca2 A2 PB cap_cmim w=36.5u l=36.5u
+xcb2 B2 P cap_cmim w=36.5u l=36.5u
+
+* stage 2 input switches, isolated p-well on V1
+xna2 A2 B2 V1 V1 sg13_hv_nmos w=24u l=0.6u ng=4
+xnb2 B2 A2 V1 V1 sg13_hv_nmos w=24u l=0.6u ng=4
+xia2 V1 V1 VSS isolbox w=14u l=18u
+
+* stage 2 output switches in the shared well N2
+xpa2 VBOOT B2 A2 N2 sg13_hv_pmos w=72u l=0.5u ng=12
+xpb2 VBOOT A2 B2 N2 sg13_hv_pmos w=72u l=0.5u ng=12
+
+* stage 2 well selectors
+xsa2 N2 B2 A2 N2 sg13_hv_pmos w=2u l=0.5u
+xsb2 N2 A2 B2 N2 sg13_hv_pmos w=2u l=0.5u
+xwa2 N2 VSS cparasitic c=50f
+
+* top-plate wiring
+xwta1 A1 VSS cparasitic c=40f
+xwtb1 B1 VSS cparasitic c=40f
+xwta2 A2 VSS cparasitic c=40f
+xwtb2 B2 VSS cparasitic c=40f
+
+* bottom plates and phase lines from the drivers
+xwp P VSS cparasitic c=150f
+xwpb PB VSS cparasitic c=150f
+.ends pump_slice
+
+.subckt pump_core VDD VSS VBOOT P0 PB0 P1 PB1 P2 PB2 P3 PB3 P4 PB4
+
+* slices, one for each ring tap
+xs0 VDD VSS V1 VBOOT P0 PB0 pump_slice
+xs1 VDD VSS V1 VBOOT P1 PB1 pump_slice
+xs2 VDD VSS V1 VBOOT P2 PB2 pump_slice
+xs3 VDD VSS V1 VBOOT P3 PB3 pump_slice
+xs4 VDD VSS V1 VBOOT P4 PB4 pump_slice
+
+* reservoir, six units under the MIM.g area limit
+* 50 pF halves the overshoot of a burst against the 100 pF load alone
+xr0 VBOOT VSS cap_cmim w=74.5u l=74.5u
+xr1 VBOOT VSS cap_cmim w=74.5u l=74.5u
+xr2 VBOOT VSS cap_cmim w=74.5u l=74.5u
+xr3 VBOOT VSS cap_cmim w=74.5u l=74.5u
+xr4 VBOOT VSS cap_cmim w=74.5u l=74.5u
+xr5 VBOOT VSS cap_cmim w=74.5u l=74.5u
+
+* common rails across the five slices
+xwv1 V1 VSS cparasitic c=150f
+xwvb VBOOT VSS cparasitic c=200f
+.ends pump_core

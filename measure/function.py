@@ -1,0 +1,92 @@
+import numpy as np
+
+from measure import bands
+from measure.waveform import MeasureError, crossings, time_mean, window
+
+AVERAGE = 1e-6
+START_LIMIT_US = 5.0
+RECOVER_LIMIT_US = 2.0
+FORWARD_LIMIT_MV = 300.0
+
+
+def enable_time(time, en, vdd):
+    rises = crossings(time, en, vdd / 2, "rise")
+    if len(rises) == 0:
+        raise MeasureError("EN never rises through VDD/2")
+    return float(rises[0])
+
+
+def settle_time(time, vboot, target, enable, step):
+    """Moment after which VBOOT stays in the band up to the step, or None if it is outside at the step."""
+    t, v = window(time, vboot, enable, step)
+    if not bands.inside(v[-1], target):
+        return None
+    edges = bands.band_crossings(t, v, target)
+    return float(edges[-1]) if len(edges) else enable
+
+
+def recovery_time(time, vboot, target, step):
+    """Time from the step to the last return into the band, and whether VBOOT ends inside it."""
+    t, v = window(time, vboot, step, time[-1])
+    if np.all(bands.inside(v, target)):
+        return 0.0, True
+    if not bands.inside(v[-1], target):
+        return float(t[-1] - step), False
+    return float(bands.band_crossings(t, v, target)[-1] - step), True
+
+
+def measure(time, vboot, en, stress, forward, vdd, target, step):
+    enable = enable_time(time, en, vdd)
+    if not enable < step < time[-1]:
+        raise MeasureError(f"step at {step:g} s does not lie between EN at {enable:g} s and the end at {time[-1]:g} s")
+
+    # start-up
+    settled = settle_time(time, vboot, target, enable, step)
+    start_us = ((step if settled is None else settled) - enable) * 1e6
+
+    # load step
+    pre = time_mean(time, vboot, step - AVERAGE, step)
+    _, after = window(time, vboot, step, time[-1])
+    droop_mv = (pre - after.min()) * 1e3
+    recover, recovered = recovery_time(time, vboot, target, step)
+    recover_us = recover * 1e6
+    post = time_mean(time, vboot, time[-1] - AVERAGE, time[-1])
+
+    # devices
+    stress_pct = float(np.max(stress))
+    forward_mv = float(np.max(forward)) * 1e3
+
+    works = (
+        settled is not None
+        and recovered
+        and start_us <= START_LIMIT_US
+        and bands.inside(pre, target)
+        and bands.inside(post, target)
+        and recover_us <= RECOVER_LIMIT_US
+        and forward_mv <= FORWARD_LIMIT_MV
+    )
+    return {
+        "t_start_us": start_us,
+        "droop_mv": droop_mv,
+        "recover_us": recover_us,
+        "stress_pct": stress_pct,
+        "well_forward_mv": forward_mv,
+        "vboot_pre_v": pre,
+        "vboot_post_v": post,
+        "works": 1.0 if works else 0.0,
+    }
+
+
+def main():
+    parser = bands.Arguments(prog="measure.function")
+    parser.add_argument("--step", type=float, required=True, help="time of the load step, s")
+    step = parser.parse_args().step
+    waves = bands.waveforms("function.txt", ["vboot", "en", "stress", "forward"])
+    return measure(
+        waves["time"], waves["vboot"], waves["en"], waves["stress"], waves["forward"],
+        bands.supply(), bands.selected_target(), step,
+    )
+
+
+if __name__ == "__main__":
+    bands.run("function", main)
