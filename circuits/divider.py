@@ -24,7 +24,7 @@ xwt TAP VSS cparasitic c=20f
 
 
 def unit(name, plus, minus):
-    return f"x{name} {plus} {minus} VSS rhigh w=1u l=12.6u\n"
+    return f"x{name} {plus} {minus} VSS rhigh w=1u l=12.1u\n"
 
 
 def netlist():
