@@ -26,7 +26,7 @@ foreach s 0 1 2 3 4
   save v(xdut.xcore.xs{$s}.a1) v(xdut.xcore.xs{$s}.b1) v(xdut.xcore.xs{$s}.n1)
   save v(xdut.xcore.xs{$s}.a2) v(xdut.xcore.xs{$s}.b2) v(xdut.xcore.xs{$s}.n2)
 end
-tran 0.1n 9u 0 1n
+tran 0.1n 9u 0 0.2n
 
 let vboot = v(vboot)
 let en = v(en)
@@ -37,6 +37,10 @@ let v1 = v(xdut.xcore.v1)
 * The lv devices all sit between VDD and VSS, so their worst pairs are the rails and the phase lines.
 let hv = 0 * vboot
 let lv = abs(vdd)
+foreach pair v1 vboot vboot-vdd
+  let d = abs({$pair})
+  let hv = (hv + d + abs(hv - d)) / 2
+end
 let forward = 0 * vboot - 10
 foreach s 0 1 2 3 4
   let a1 = v(xdut.xcore.xs{$s}.a1)
@@ -68,5 +72,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata function.txt vboot en stress forward
+rusage totalcputime
 .endc
 .end

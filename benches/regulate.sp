@@ -23,7 +23,7 @@ xdut vdd 0 vboot vref ibias en sel wlpump
 
 * 3 us under load; with no load long enough for three bursts at the slowest leakage
 .csparam stop={iload > 0 ? 3u : 50u}
-.csparam maxstep={iload > 0 ? 1n : 2n}
+.csparam maxstep={iload > 0 ? 0.2n : 0.5n}
 
 .control
 set num_threads=1

@@ -19,19 +19,29 @@ cload vboot 0 100p
 xdivider vboot 0 sel tap divider
 xcomparator vdd 0 vref tap ibias en run nbias comparator
 
-* RUN and NBIAS loaded as by the ring and the five phase generators
-xring vdd 0 run nbias t0 t1 t2 t3 t4 ring_osc
-xphase0 vdd 0 t0 run vdd p0 pb0 phase_gen
-xphase1 vdd 0 t1 run vdd p1 pb1 phase_gen
-xphase2 vdd 0 t2 run vdd p2 pb2 phase_gen
-xphase3 vdd 0 t3 run sel p3 pb3 phase_gen
-xphase4 vdd 0 t4 run sel p4 pb4 phase_gen
+* RUN loaded as by the ring's NAND and five phase generators, NBIAS as by the ring's bias copy
+* Inverters stand in for the ring, which would otherwise oscillate through half the ramp and cost most of the run.
+xloadn1 load1 run 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
+xloadp1 load1 run vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xloadn2 load2 run 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
+xloadp2 load2 run vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xloadn3 load3 run 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
+xloadp3 load3 run vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xloadn4 load4 run 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
+xloadp4 load4 run vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xloadn5 load5 run 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
+xloadp5 load5 run vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xloadn6 load6 run 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
+xloadp6 load6 run vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xwrun run 0 cparasitic c=30f
+xringbias pull_up nbias 0 0 sg13_lv_nmos w=2u l=2u ng=1
+xringbiasload pull_up pull_up vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 
 .control
 set num_threads=1
 save v(vboot) v(run)
-tran 0.1n 4.2u 0 2n
+tran 0.1n 4.2u 0 0.5n
+rusage totalcputime
 let vboot = v(vboot)
 let run = v(run)
 set wr_singlescale

@@ -71,6 +71,12 @@ xr3 VBOOT VSS cap_cmim w=74.5u l=74.5u
 xr4 VBOOT VSS cap_cmim w=74.5u l=74.5u
 xr5 VBOOT VSS cap_cmim w=74.5u l=74.5u
 
+* precharge of the rails from VDD
+* The divider holds a parked VBOOT near 0 V; these diodes lift V1 and VBOOT to about a threshold below VDD before the
+* first packet, so that the load never pulls VBOOT below ground. Both are off once the pump runs.
+xprecharge1 VDD VDD V1 VSS sg13_hv_nmos w=4u l=0.6u
+xprecharge2 VDD VDD VBOOT VSS sg13_hv_nmos w=4u l=0.6u
+
 * common rails across the five slices
 xwv1 V1 VSS cparasitic c=150f
 xwvb VBOOT VSS cparasitic c=200f
