@@ -3,7 +3,8 @@ word-line pump start-up, regulation and load step
 
 * supply and bench inputs through their source impedance
 vsupply supply 0 {vdd}
-rsupply supply vdd 1
+* 10 mOhm of supply grid; 1 Ohm with no decoupling stopped ngspice on timestep
+rsupply supply vdd 0.01
 vreference reference 0 {vref}
 rreference reference vref 1k
 ibias 0 ibias {ibias}

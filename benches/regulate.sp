@@ -3,11 +3,13 @@ word-line pump regulation at a steady load
 
 * supply and bench inputs through their source impedance
 vsupply supply 0 {vdd}
-rsupply supply vdd 1
+* 10 mOhm of supply grid; 1 Ohm with no decoupling stopped ngspice on timestep
+rsupply supply vdd 0.01
 vreference reference 0 {vref}
 rreference reference vref 1k
 ibias 0 ibias {ibias}
-venable enable 0 {vdd}
+* EN rises after the operating point, which a running ring would leave without a solution
+venable enable 0 pwl(0 0 20n 0 21n {vdd})
 renable enable en 1k
 vselect select 0 {sel*vdd}
 rselect select sel 1k
@@ -38,5 +40,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata regulate.txt vboot idd run
+rusage totalcputime
 .endc
 .end
