@@ -15,26 +15,7 @@ DISABLED = (1300e-9, 1400e-9)
 
 def load_sweep(path):
     """Read a dc sweep written by wrdata, whose first column is the swept source."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such sweep file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
-    header = [name.lower() for name in lines[0].split()]
-    try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable number ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise MeasureError(f"{path}: rows do not match the {len(header)} named columns")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: non-finite value")
-    columns = dict(zip(header, data.T))
-    for name in ("v(tap)", "v(run)", "v(ref)"):
-        if name not in columns:
-            raise MeasureError(f"{path}: no column {name}")
-    return columns
+    return waveform.load(path, ["v(tap)", "v(run)", "v(ref)"], scale="v-sweep")
 
 
 def trip_point(sweep, vdd, direction):

@@ -1,10 +1,7 @@
-import os
-import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure import waveform
+from measure import bands, waveform
 from measure.waveform import MeasureError
 
 SLICES = 5
@@ -185,17 +182,9 @@ def figures(waves, vdd):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise MeasureError(f"environment variable {missing} is not set") from None
-    waves = waveform.load(folder / "phase.txt", COLUMNS)
-    waveform.report(figures(waves, vdd))
+    waves = bands.waveforms("phase.txt", COLUMNS)
+    return figures(waves, bands.supply())
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, ValueError) as error:
-        sys.exit(f"phase: {error}")
+    bands.run("phase", main)

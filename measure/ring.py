@@ -1,10 +1,7 @@
-import os
-import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure import waveform
+from measure import bands, waveform
 from measure.waveform import MeasureError
 
 TAPS = ("v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)")
@@ -92,17 +89,9 @@ def figures(waves, vdd):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise MeasureError(f"environment variable {missing} is not set") from None
-    waves = waveform.load(folder / "ring.txt", ["v(run)", *TAPS, "i(vring_supply)"])
-    waveform.report(figures(waves, vdd))
+    waves = bands.waveforms("ring.txt", ["v(run)", *TAPS, "i(vring_supply)"])
+    return figures(waves, bands.supply())
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, ValueError) as error:
-        sys.exit(f"ring: {error}")
+    bands.run("ring", main)

@@ -8,8 +8,11 @@ class MeasureError(Exception):
     pass
 
 
-def load(path, names=None):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def load(path, names=None, scale="time"):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A transient record has time as its scale and time must not run backwards; a dc sweep names its source.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
@@ -17,8 +20,8 @@ def load(path, names=None):
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two data rows")
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: first column is not time")
+    if not header or header[0].lower() != scale:
+        raise MeasureError(f"{path}: first column is not {scale}")
     try:
         data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as error:
@@ -27,8 +30,7 @@ def load(path, names=None):
         raise MeasureError(f"{path}: rows do not match the {len(header)} named columns")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite value")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
+    if scale == "time" and np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     waves = {name.lower(): data[:, i] for i, name in enumerate(header)}
     for name in names or ():
