@@ -8,9 +8,12 @@ xcb1 B1 PB cap_cmim w=36.5u l=36.5u
 * stage 1 input switches, isolated p-well on VDD
 * The kit's MOS subcircuits compute junction areas and perimeters from w and ng.
 * 24 um: at ss_cold a wider switch cost more swing in plate capacitance than it saved in resistance
-xna1 A1 B1 VDD VDD sg13_hv_nmos w=24u l=0.6u ng=4
-xnb1 B1 A1 VDD VDD sg13_hv_nmos w=24u l=0.6u ng=4
-xia1 VDD VDD VSS isolbox w=14u l=18u
+xna1 A1 B1 VDD W1 sg13_hv_nmos w=24u l=0.6u ng=4
+xnb1 B1 A1 VDD W1 sg13_hv_nmos w=24u l=0.6u ng=4
+* p-well and deep n-well reach VDD through their taps; tied straight to the supply the box stopped ngspice at ss_cold
+xia1 W1 D1 VSS isolbox w=14u l=18u
+xtw1 W1 VDD ptap1
+xtd1 D1 VDD ntap1
 
 * stage 1 output switches in the shared well N1
 * 72 um: 48 and 96 um both gave less VBOOT at ss_cold in one range or the other
@@ -19,8 +22,9 @@ xpb1 V1 A1 B1 N1 sg13_hv_pmos w=72u l=0.5u ng=12
 
 * stage 1 well selectors
 * Each plate charges the well through a PMOS gated by the other plate, so the well follows the higher plate.
-xsa1 N1 B1 A1 N1 sg13_hv_pmos w=2u l=0.5u
-xsb1 N1 A1 B1 N1 sg13_hv_pmos w=2u l=0.5u
+* 8 um: with 2 um the well lagged the first edges from rest by 0.5 V at ff_hot
+xsa1 N1 B1 A1 N1 sg13_hv_pmos w=8u l=0.5u ng=2
+xsb1 N1 A1 B1 N1 sg13_hv_pmos w=8u l=0.5u ng=2
 * n-well to substrate junction, estimated
 xwa1 N1 VSS cparasitic c=50f
 
@@ -29,17 +33,19 @@ xca2 A2 PB cap_cmim w=36.5u l=36.5u
 xcb2 B2 P cap_cmim w=36.5u l=36.5u
 
 * stage 2 input switches, isolated p-well on V1
-xna2 A2 B2 V1 V1 sg13_hv_nmos w=24u l=0.6u ng=4
-xnb2 B2 A2 V1 V1 sg13_hv_nmos w=24u l=0.6u ng=4
-xia2 V1 V1 VSS isolbox w=14u l=18u
+xna2 A2 B2 V1 W2 sg13_hv_nmos w=24u l=0.6u ng=4
+xnb2 B2 A2 V1 W2 sg13_hv_nmos w=24u l=0.6u ng=4
+xia2 W2 D2 VSS isolbox w=14u l=18u
+xtw2 W2 V1 ptap1
+xtd2 D2 V1 ntap1
 
 * stage 2 output switches in the shared well N2
 xpa2 VBOOT B2 A2 N2 sg13_hv_pmos w=72u l=0.5u ng=12
 xpb2 VBOOT A2 B2 N2 sg13_hv_pmos w=72u l=0.5u ng=12
 
 * stage 2 well selectors
-xsa2 N2 B2 A2 N2 sg13_hv_pmos w=2u l=0.5u
-xsb2 N2 A2 B2 N2 sg13_hv_pmos w=2u l=0.5u
+xsa2 N2 B2 A2 N2 sg13_hv_pmos w=8u l=0.5u ng=2
+xsb2 N2 A2 B2 N2 sg13_hv_pmos w=8u l=0.5u ng=2
 xwa2 N2 VSS cparasitic c=50f
 
 * top-plate wiring
