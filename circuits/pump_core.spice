@@ -8,9 +8,10 @@ xcb1 B1 PB cap_cmim w=36.5u l=36.5u
 * stage 1 input switches, isolated p-well on VDD
 * The kit's MOS subcircuits compute junction areas and perimeters from w and ng.
 * 24 um: at ss_cold a wider switch cost more swing in plate capacitance than it saved in resistance
-xna1 A1 B1 VDD W1 sg13_hv_nmos w=24u l=0.6u ng=4
-xnb1 B1 A1 VDD W1 sg13_hv_nmos w=24u l=0.6u ng=4
-* p-well and deep n-well reach VDD through their taps; tied straight to the supply the box stopped ngspice at ss_cold
+xna1 A1 B1 VDD VDD sg13_hv_nmos w=24u l=0.6u ng=4
+xnb1 B1 A1 VDD VDD sg13_hv_nmos w=24u l=0.6u ng=4
+* The box reaches VDD through its taps; tied straight to the supply it stopped ngspice at ss_cold. The NMOS bulks
+* stay on VDD itself, because a bulk behind the 263 Ohm tap stopped ngspice too.
 xia1 W1 D1 VSS isolbox w=14u l=18u
 xtw1 W1 VDD ptap1
 xtd1 D1 VDD ntap1
@@ -33,8 +34,8 @@ xca2 A2 PB cap_cmim w=36.5u l=36.5u
 xcb2 B2 P cap_cmim w=36.5u l=36.5u
 
 * stage 2 input switches, isolated p-well on V1
-xna2 A2 B2 V1 W2 sg13_hv_nmos w=24u l=0.6u ng=4
-xnb2 B2 A2 V1 W2 sg13_hv_nmos w=24u l=0.6u ng=4
+xna2 A2 B2 V1 V1 sg13_hv_nmos w=24u l=0.6u ng=4
+xnb2 B2 A2 V1 V1 sg13_hv_nmos w=24u l=0.6u ng=4
 xia2 W2 D2 VSS isolbox w=14u l=18u
 xtw2 W2 V1 ptap1
 xtd2 D2 V1 ntap1
