@@ -31,7 +31,28 @@ A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with h
 
 ## Results
 
-RESULTS
+This is a first cut on transistors. Every figure below comes from the schematic, with the kit's junction areas and estimated wire loads, in the sign-off run `signoff run signoff/pump.toml` that `.ci/run` made on a clean clone of this revision. Nothing is drawn or extracted yet, and there is no model yet, so no figure comes from either. A cell that reads "stopped at" names the time at which ngspice gave up with "timestep too small"; that run gave no figure. Every row that is unmet or unmeasured stands in `signoff/pending` with its reason.
+
+TABLE
+
+The comparator and divider offset comes from 30 fixed-seed mismatch samples of the trip bench at tt: OFFSET.
+
+Block benches, on the schematic, from `make BENCH CORNER=...`:
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pump_core, 200 uA, pump always running, VBOOT with SEL high / low | | 2.745 / 2.310 V | |
+| comparator, delay on the rising / falling tap ramp | 5.70 / 14.48 ns | 5.49 / 13.95 ns | 6.45 / 14.76 ns |
+| comparator, input hysteresis, idle current | 4.50 mV, 6.1 uA | 4.70 mV, 5.1 uA | 2.40 mV, 7.8 uA |
+| ring, frequency and worst tap spacing error | 151.3 MHz, 1.0 % | 147.3 MHz, 0.2 % | 134.3 MHz, 1.6 % |
+| phase, last edge after RUN falls, worst edge into 4.5 pF | 0.68 ns, 0.75 ns | 0.97 ns, 0.96 ns | 0.27 ns, 0.68 ns |
+| phase, leakage of five phase generators and the parked ring | 2.0 uA | 2.1 uA | 7.0 uA |
+
+The pump_core figures were taken with 2 um well selectors and the isolation boxes tied straight to their rails, before the changes recorded in `doc/failures`; the other block figures are of the blocks as they stand.
+
+The rising comparator delay misses its 4 ns target at every corner. The whole-circuit runs take far longer than the plan's 5 CPU minutes at ss_cold:
+
+CPU
 
 ## Set-up
 
