@@ -23,9 +23,8 @@ xpb1 V1 A1 B1 N1 sg13_hv_pmos w=72u l=0.5u ng=12
 
 * stage 1 well selectors
 * Each plate charges the well through a PMOS gated by the other plate, so the well follows the higher plate.
-* 8 um: with 2 um the well lagged the first edges from rest by 0.5 V at ff_hot
-xsa1 N1 B1 A1 N1 sg13_hv_pmos w=8u l=0.5u ng=2
-xsb1 N1 A1 B1 N1 sg13_hv_pmos w=8u l=0.5u ng=2
+xsa1 N1 B1 A1 N1 sg13_hv_pmos w=2u l=0.5u
+xsb1 N1 A1 B1 N1 sg13_hv_pmos w=2u l=0.5u
 * n-well to substrate junction, estimated
 xwa1 N1 VSS cparasitic c=50f
 
@@ -45,8 +44,8 @@ xpa2 VBOOT B2 A2 N2 sg13_hv_pmos w=72u l=0.5u ng=12
 xpb2 VBOOT A2 B2 N2 sg13_hv_pmos w=72u l=0.5u ng=12
 
 * stage 2 well selectors
-xsa2 N2 B2 A2 N2 sg13_hv_pmos w=8u l=0.5u ng=2
-xsb2 N2 A2 B2 N2 sg13_hv_pmos w=8u l=0.5u ng=2
+xsa2 N2 B2 A2 N2 sg13_hv_pmos w=2u l=0.5u
+xsb2 N2 A2 B2 N2 sg13_hv_pmos w=2u l=0.5u
 xwa2 N2 VSS cparasitic c=50f
 
 * top-plate wiring

@@ -37,7 +37,7 @@ First review
    * - DR-4
      - A stage-2 plate stalls 0.7 to 0.8 V above an n-well tied to the stage output, so the p+ drain forward-biases on every packet.
      - major
-     - The n-wells of the output PMOS are switched to the higher of the plates (see the second review, case 1).
+     - The n-wells of the output PMOS are switched to the higher of the plates (see the second review, case 1). Open: the first edges from rest still forward-bias the wells (see the note on the pump core well lag).
      - function bench figure well_forward_mv, project row well_forward (at most 300 mV)
      - Whole circuit: row well_forward in the results table of the README.
    * - DR-5
@@ -99,7 +99,7 @@ Second review
    * - 1
      - At ff_hot in the 2.2 V range a selector that ties each PMOS well to the higher of its plate and the stage output conducts only once the plate is a threshold above the output, so the p+ junction can be forward-biased by about 0.5 V, and no row judged well_forward_mv.
      - major
-     - Each stage of a slice has one well shared by its two output PMOS, charged from each plate through a PMOS gated by the other plate. ``works`` is 0 when well_forward_mv exceeds 300 mV, and the project row well_forward holds it under 300 mV at every corner.
+     - Each stage of a slice has one well shared by its two output PMOS, charged from each plate through a PMOS gated by the other plate. ``works`` is 0 when well_forward_mv exceeds 300 mV, and the project row well_forward holds it under 300 mV at every corner. The case held: the first edges from rest still reach about 500 mV at ff_hot, and the row stands in the pending list.
      - function bench, rows function and well_forward
      - Whole circuit: row well_forward in the results table of the README. With 2 um selectors the first sign-off run gave 675 mV at tt and 497 mV at ff_hot on the first edges from rest (see the note on the pump core well lag).
    * - 2

@@ -31,11 +31,27 @@ A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with h
 
 ## Results
 
-This is a first cut on transistors. Every figure below comes from the schematic, with the kit's junction areas and estimated wire loads, in the sign-off run `signoff run signoff/pump.toml` that `.ci/run` made on a clean clone of this revision. Nothing is drawn or extracted yet, and there is no model yet, so no figure comes from either. A cell that reads "stopped at" names the time at which ngspice gave up with "timestep too small"; that run gave no figure. Every row that is unmet or unmeasured stands in `signoff/pending` with its reason.
+This is a first cut on transistors. Every figure below comes from the schematic, with the kit's junction areas and estimated wire loads, in the first sign-off run, `signoff run signoff/pump.toml` made by `.ci/run` on a clean clone of an earlier revision. That revision differed from this one only in its isolation boxes, which were tied straight to their rails and now reach them through their taps (see `doc/failures`); the whole sign-off run of this revision has not been completed yet. Nothing is drawn or extracted yet, and there is no model yet, so no figure comes from either. A cell that reads "stopped at" names the time at which ngspice gave up with "timestep too small"; that run gave no figure. Every row that is unmet or unmeasured stands in `signoff/pending` with its reason.
 
-TABLE
+| Row and figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function (works, SEL low / high) | min 1 | 0 / 0 | stopped at 1.25 us / no operating point | 0 / 0 |
+| rating (stress_pct, SEL low / high) | max 100 % | 76.6 / 92.8 | stopped at 1.25 us / no operating point | 82.5 / 91.6 |
+| startup (t_start_us, SEL high) | max 5 us | 3.89 | no operating point | 3.01 |
+| droop (droop_mv, SEL high) | max 120 mV | 139 | no operating point | 66.9 |
+| well_forward (mV, SEL low / high) | max 300 mV | 675 / 678 | stopped at 1.25 us / no operating point | 489 / 497 |
+| vboot_mean at 0 uA (%, SEL low / high) | -5 to 5 % | 0.559 / 0.702 | 0.465 / 0.379 | 0.216 / stopped at 45.99 us |
+| vboot_mean at 200 uA (%, SEL low / high) | -5 to 5 % | 0.102 / 0.131 | stopped at 0.80 us / not run | stopped at 0.21 us / 0.287 |
+| ripple at 200 uA (mV, SEL low / high) | max 100 mV (stretch 50) | 52.6 / 60.3 | stopped at 0.80 us / not run | stopped at 0.21 us / 79.1 |
+| standby (uA, SEL low / high) | max 40 uA | 14 / 11.8 | 9.38 / 10.9 | 25.9 / stopped at 45.99 us |
+| power at 200 uA, SEL low (mW) | max 1.8 mW, tt | 1.02 | stopped at 0.80 us | stopped at 0.21 us |
+| efficiency at 200 uA, SEL low (%) | min 45 %, tt, stretch | 43.2 | stopped at 0.80 us | stopped at 0.21 us |
 
-The comparator and divider offset comes from 30 fixed-seed mismatch samples of the trip bench at tt: OFFSET.
+![VBOOT in the function bench at tt](doc/plots/function_tt.png)
+
+The plot, drawn by `doc/plots/function_plot.py` from the same run, shows the main fault of this cut: on start-up the pump runs on past its target, to 3.07 V with SEL high, and VBOOT then decays back into its band at the 10 uA load. Regulation after the load step holds the band.
+
+The output-referred sigma of the comparator and divider offset, from 30 fixed-seed mismatch samples of the trip bench at tt in the same run, is 0.596 % with SEL low and 0.582 % with SEL high (limit 1.667 %).
 
 Block benches, on the schematic, from `make BENCH CORNER=...`:
 
@@ -48,11 +64,15 @@ Block benches, on the schematic, from `make BENCH CORNER=...`:
 | phase, last edge after RUN falls, worst edge into 4.5 pF | 0.68 ns, 0.75 ns | 0.97 ns, 0.96 ns | 0.27 ns, 0.68 ns |
 | phase, leakage of five phase generators and the parked ring | 2.0 uA | 2.1 uA | 7.0 uA |
 
-The pump_core figures were taken with 2 um well selectors and the isolation boxes tied straight to their rails, before the changes recorded in `doc/failures`; the other block figures are of the blocks as they stand.
+The pump_core figures were taken before the rail precharge diodes and the isolation-box taps were added; the other block figures are of the blocks as they stand.
 
 The rising comparator delay misses its 4 ns target at every corner. The whole-circuit runs take far longer than the plan's 5 CPU minutes at ss_cold:
 
-CPU
+| Run (elapsed time of one single-threaded ngspice run, SEL high) | tt | ss_cold |
+|---|---|---|
+| function, SEL high | 17.7 min | no operating point; in a later run with gear integration, over 42 min without finishing |
+| regulate at 200 uA, SEL high | 9.7 min | not run |
+| regulate with no load, SEL high | 11.7 min | 12.3 min |
 
 ## Set-up
 
@@ -61,6 +81,8 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 wit
 The main job, the function bench at the typical corner in both ranges with its figures printed:
 
     make function SEL=0 && make function SEL=1
+
+Each run takes about 25 minutes. At this revision both stop in ngspice before the end of the sequence, as the results table shows, and then print the simulator's message instead of the figures.
 
 The tests of the measurements:
 
