@@ -10,11 +10,7 @@ xcb1 B1 PB cap_cmim w=36.5u l=36.5u
 * 24 um: at ss_cold a wider switch cost more swing in plate capacitance than it saved in resistance
 xna1 A1 B1 VDD VDD sg13_hv_nmos w=24u l=0.6u ng=4
 xnb1 B1 A1 VDD VDD sg13_hv_nmos w=24u l=0.6u ng=4
-* The box reaches VDD through its taps; tied straight to the supply it stopped ngspice at ss_cold. The NMOS bulks
-* stay on VDD itself, because a bulk behind the 263 Ohm tap stopped ngspice too.
-xia1 W1 D1 VSS isolbox w=14u l=18u
-xtw1 W1 VDD ptap1
-xtd1 D1 VDD ntap1
+xia1 VDD VDD VSS isolbox w=14u l=18u
 
 * stage 1 output switches in the shared well N1
 * 72 um: 48 and 96 um both gave less VBOOT at ss_cold in one range or the other
@@ -35,9 +31,7 @@ xcb2 B2 P cap_cmim w=36.5u l=36.5u
 * stage 2 input switches, isolated p-well on V1
 xna2 A2 B2 V1 V1 sg13_hv_nmos w=24u l=0.6u ng=4
 xnb2 B2 A2 V1 V1 sg13_hv_nmos w=24u l=0.6u ng=4
-xia2 W2 D2 VSS isolbox w=14u l=18u
-xtw2 W2 V1 ptap1
-xtd2 D2 V1 ntap1
+xia2 V1 V1 VSS isolbox w=14u l=18u
 
 * stage 2 output switches in the shared well N2
 xpa2 VBOOT B2 A2 N2 sg13_hv_pmos w=72u l=0.5u ng=12

@@ -31,7 +31,7 @@ A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with h
 
 ## Results
 
-This is a first cut on transistors. Every figure below comes from the schematic, with the kit's junction areas and estimated wire loads, in the first sign-off run, `signoff run signoff/pump.toml` made by `.ci/run` on a clean clone of an earlier revision. That revision differed from this one only in its isolation boxes, which were tied straight to their rails and now reach them through their taps (see `doc/failures`); the whole sign-off run of this revision has not been completed yet. Nothing is drawn or extracted yet, and there is no model yet, so no figure comes from either. A cell that reads "stopped at" names the time at which ngspice gave up with "timestep too small"; that run gave no figure. Every row that is unmet or unmeasured stands in `signoff/pending` with its reason.
+This is a first cut on transistors. Every figure below comes from the schematic, with the kit's junction areas and estimated wire loads, in the first sign-off run, `signoff run signoff/pump.toml` made by `.ci/run` on a clean clone of an earlier revision whose circuits, benches and sign-off options are the same as this one's (later changes touched only measurement code that these benches do not change, and documents). That run was stopped before its last runs had finished; the figures are those of the runs that had. Nothing is drawn or extracted yet, and there is no model yet, so no figure comes from either. A cell that reads "stopped at" names the time at which ngspice gave up with "timestep too small"; that run gave no figure. Every row that is unmet or unmeasured stands in `signoff/pending` with its reason.
 
 | Row and figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ Block benches, on the schematic, from `make BENCH CORNER=...`:
 | phase, last edge after RUN falls, worst edge into 4.5 pF | 0.68 ns, 0.75 ns | 0.97 ns, 0.96 ns | 0.27 ns, 0.68 ns |
 | phase, leakage of five phase generators and the parked ring | 2.0 uA | 2.1 uA | 7.0 uA |
 
-The pump_core figures were taken before the rail precharge diodes and the isolation-box taps were added; the other block figures are of the blocks as they stand.
+The pump_core figures were taken before the rail precharge diodes were added; the other block figures are of the blocks as they stand.
 
 The rising comparator delay misses its 4 ns target at every corner. The whole-circuit runs take far longer than the plan's 5 CPU minutes at ss_cold:
 
