@@ -1,20 +1,16 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure import phase
 from measure.waveform import MeasureError
+from records import run_measurement, write_record
 
 VDD = 1.2
 CYCLE = 1 / 150e6
 RUNS = ((20e-9, 100e-9), (200e-9, 253e-9), (300e-9, 352e-9))
 SELECT_FALL = 270e-9
 END = 372e-9
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def ramps(time, start_high, events):
@@ -206,18 +202,11 @@ def test_slices_that_never_restart_fail():
 
 
 def write(folder, waves, columns=phase.COLUMNS):
-    names = ["time", *columns]
-    rows = np.column_stack([waves[name] for name in names])[::4]
-    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n"
-    (folder / "phase.txt").write_text(text)
+    write_record(folder / "phase.txt", waves, ["time", *columns], every=4)
 
 
 def run_script(folder, vdd="1.2"):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment["SIGNOFF_DIR"] = str(folder)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, "-m", "measure.phase"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return run_measurement("measure.phase", folder, vdd)
 
 
 def test_script_end_to_end(tmp_path):

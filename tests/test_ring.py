@@ -1,18 +1,14 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure import ring
 from measure.waveform import MeasureError
+from records import run_measurement, write_record
 
 VDD = 1.2
 RISE, FALL, END = 20e-9, 240e-9, 340e-9
 RAMP = 0.4e-9
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def trapezoid(time, start_high, events):
@@ -117,18 +113,11 @@ def test_run_that_never_falls_fails():
 
 
 def write(folder, waves):
-    names = ["time", "v(run)", "v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)", "i(vring_supply)"]
-    rows = np.column_stack([waves[name] for name in names])[::5]
-    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n"
-    (folder / "ring.txt").write_text(text)
+    write_record(folder / "ring.txt", waves, ["time", "v(run)", "v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)", "i(vring_supply)"], every=5)
 
 
 def run_script(folder, vdd="1.2"):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment["SIGNOFF_DIR"] = str(folder)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, "-m", "measure.ring"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return run_measurement("measure.ring", folder, vdd)
 
 
 def test_script_end_to_end(tmp_path):
