@@ -21,7 +21,7 @@ xdut vdd 0 vboot vref ibias en sel wlpump
 
 .control
 set num_threads=1
-save v(vboot) v(en) v(vdd) v(xdut.xcore.v1)
+save v(vboot) v(en) v(vdd) v(xdut.xcore.v1) v(xdut.xcore.park)
 foreach s 0 1 2 3 4
   save v(xdut.p{$s}) v(xdut.pb{$s})
   save v(xdut.xcore.xs{$s}.a1) v(xdut.xcore.xs{$s}.b1) v(xdut.xcore.xs{$s}.n1)
@@ -33,6 +33,7 @@ let vboot = v(vboot)
 let en = v(en)
 let vdd = v(vdd)
 let v1 = v(xdut.xcore.v1)
+let park = v(xdut.xcore.park)
 
 * largest terminal-to-terminal voltage of the hv and lv devices
 * The lv devices all sit between VDD and VSS, so their worst pairs are the rails and the phase lines.
@@ -52,7 +53,7 @@ foreach s 0 1 2 3 4
   let n2 = v(xdut.xcore.xs{$s}.n2)
   let p = v(xdut.p{$s})
   let pb = v(xdut.pb{$s})
-  foreach pair a1-b1 a1-vdd b1-vdd v1-a1 v1-b1 v1-n1 a1-n1 b1-n1 a2-b2 a2-v1 b2-v1 vboot-a2 vboot-b2 vboot-n2 a2-n2 b2-n2
+  foreach pair a1 b1 a2 b2 a1-b1 a1-vdd b1-vdd v1-a1 v1-b1 v1-n1 a1-n1 b1-n1 n1 a2-b2 a2-v1 b2-v1 vboot-a2 vboot-b2 vboot-n2 a2-n2 b2-n2 n2
     let d = abs({$pair})
     let hv = (hv + d + abs(hv - d)) / 2
   end
@@ -62,7 +63,7 @@ foreach s 0 1 2 3 4
   end
 
   * p+ diffusions against their shared n-well
-  foreach pair a1-n1 b1-n1 v1-n1 a2-n2 b2-n2 vboot-n2
+  foreach pair a1-n1 b1-n1 v1-n1 park-n1 a2-n2 b2-n2 vboot-n2 park-n2
     let d = {$pair}
     let forward = (forward + d + abs(forward - d)) / 2
   end

@@ -32,7 +32,7 @@ rb3 pb3s pb3 {rdrive}
 rp4 p4s p4 {rdrive}
 rb4 pb4s pb4 {rdrive}
 
-xcore vdd 0 vboot p0 pb0 p1 pb1 p2 pb2 p3 pb3 p4 pb4 pump_core
+xcore vdd 0 vboot vdd p0 pb0 p1 pb1 p2 pb2 p3 pb3 p4 pb4 pump_core
 
 * start near the loaded operating point
 .ic v(vboot)={2.2+0.5*sel} v(xcore.v1)=1.9

@@ -1,4 +1,4 @@
-.subckt pump_slice VDD VSS V1 VBOOT P PB
+.subckt pump_slice VDD VSS PARK V1 VBOOT P PB
 
 * stage 1 flying capacitors
 * 2.0 pF from the end-of-transfer gate drive at ss_cold, not from 1/(fC)
@@ -19,8 +19,14 @@ xpb1 V1 A1 B1 N1 sg13_hv_pmos w=72u l=0.5u ng=12
 
 * stage 1 well selectors
 * Each plate charges the well through a PMOS gated by the other plate, so the well follows the higher plate.
+* 2 um: 6 um took 70 mV from VBOOT at ss_cold with SEL low and gave no lower peak on the first edges
 xsa1 N1 B1 A1 N1 sg13_hv_pmos w=2u l=0.5u
 xsb1 N1 A1 B1 N1 sg13_hv_pmos w=2u l=0.5u
+
+* stage 1 well rest
+* The tie is fed from PARK, not VDD: it holds the well at VDD while disabled, and once enabled its p+ sits at 0 V,
+* so a well that the selectors pull below VDD on the way up never forward-biases it. It lets go once VBOOT passes the well.
+xtie1 N1 VBOOT PARK N1 sg13_hv_pmos w=1u l=1u
 * n-well to substrate junction, estimated
 xwa1 N1 VSS cparasitic c=50f
 
@@ -40,7 +46,18 @@ xpb2 VBOOT A2 B2 N2 sg13_hv_pmos w=72u l=0.5u ng=12
 * stage 2 well selectors
 xsa2 N2 B2 A2 N2 sg13_hv_pmos w=2u l=0.5u
 xsb2 N2 A2 B2 N2 sg13_hv_pmos w=2u l=0.5u
+
+* stage 2 well rest
+xtie2 N2 VBOOT PARK N2 sg13_hv_pmos w=1u l=1u
 xwa2 N2 VSS cparasitic c=50f
+
+* plate rest
+* While the pump is disabled these pull the plates 0.3 to 0.5 V below the wells, so that the first edges after EN
+* start with the wells ahead of the plates. 60 um long, so that the ties still hold the wells near VDD at tt.
+xrest_a1 A1 PARK VSS VSS sg13_hv_nmos w=0.3u l=60u
+xrest_b1 B1 PARK VSS VSS sg13_hv_nmos w=0.3u l=60u
+xrest_a2 A2 PARK VSS VSS sg13_hv_nmos w=0.3u l=60u
+xrest_b2 B2 PARK VSS VSS sg13_hv_nmos w=0.3u l=60u
 
 * top-plate wiring
 xwta1 A1 VSS cparasitic c=40f
@@ -53,14 +70,19 @@ xwp P VSS cparasitic c=150f
 xwpb PB VSS cparasitic c=150f
 .ends pump_slice
 
-.subckt pump_core VDD VSS VBOOT P0 PB0 P1 PB1 P2 PB2 P3 PB3 P4 PB4
+.subckt pump_core VDD VSS VBOOT EN P0 PB0 P1 PB1 P2 PB2 P3 PB3 P4 PB4
+
+* park signal, high while disabled
+* The ten ties pour well charge into PARK until VBOOT overtakes the wells, so its pull-down must hold it at ground.
+xpark_up PARK EN VDD VDD sg13_hv_pmos w=2u l=0.5u
+xpark_down PARK EN VSS VSS sg13_hv_nmos w=4u l=0.6u
 
 * slices, one for each ring tap
-xs0 VDD VSS V1 VBOOT P0 PB0 pump_slice
-xs1 VDD VSS V1 VBOOT P1 PB1 pump_slice
-xs2 VDD VSS V1 VBOOT P2 PB2 pump_slice
-xs3 VDD VSS V1 VBOOT P3 PB3 pump_slice
-xs4 VDD VSS V1 VBOOT P4 PB4 pump_slice
+xs0 VDD VSS PARK V1 VBOOT P0 PB0 pump_slice
+xs1 VDD VSS PARK V1 VBOOT P1 PB1 pump_slice
+xs2 VDD VSS PARK V1 VBOOT P2 PB2 pump_slice
+xs3 VDD VSS PARK V1 VBOOT P3 PB3 pump_slice
+xs4 VDD VSS PARK V1 VBOOT P4 PB4 pump_slice
 
 * reservoir, six units under the MIM.g area limit
 * 50 pF halves the overshoot of a burst against the 100 pF load alone

@@ -15,7 +15,7 @@ xphase3 VDD VSS T3 RUN SEL P3 PB3 phase_gen
 xphase4 VDD VSS T4 RUN SEL P4 PB4 phase_gen
 
 * pump
-xcore VDD VSS VBOOT P0 PB0 P1 PB1 P2 PB2 P3 PB3 P4 PB4 pump_core
+xcore VDD VSS VBOOT EN P0 PB0 P1 PB1 P2 PB2 P3 PB3 P4 PB4 pump_core
 
 * long nets
 xwrun RUN VSS cparasitic c=30f

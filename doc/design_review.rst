@@ -81,7 +81,7 @@ First review
      - minor
      - The budget reads 2.4 V for sg13_hv.
      - rating row at every corner
-     - Whole circuit: rows vboot_mean, function and droop at ss_cold in the results table of the README.1
+     - Whole circuit: row rating in the results table of the README.
 
 Second review
 -------------
