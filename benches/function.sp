@@ -74,6 +74,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata function.txt vboot en stress forward
-rusage totalcputime
+rusage all
 .endc
 .end

@@ -40,6 +40,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata regulate.txt vboot idd run
-rusage totalcputime
+rusage all
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the pump was reviewed twice by reading and hand calculation, before any circuit existed. The table keeps each finding with its failing case, its severity, the fix that the design carries and the run that covers it. Every figure comes from the schematic, with the kit's junction areas and the estimated wire loads; nothing has been drawn or extracted yet. Block-bench figures come from ``signoff sim signoff/pump.toml BENCH --corner CORNER`` (``make BENCH CORNER=...``); whole-circuit figures come from ``signoff run signoff/pump.toml``.
+The plan of the pump was reviewed twice by reading and hand calculation, before any circuit existed, and the first cut was reviewed once from its netlists, run logs and waveforms. The table keeps each finding with its failing case, its severity, the fix that the design carries and the run that covers it. Every figure comes from the schematic, with the kit's junction areas and the estimated wire loads; nothing has been drawn or extracted yet. Only the case of the first-cut review that the design has taken up so far is in the table; the others (whole-circuit run time, start-up overshoot, supply decoupling and slow-corner margin) stand in the pending list. Block-bench figures come from ``signoff sim signoff/pump.toml BENCH --corner CORNER`` (``make BENCH CORNER=...``); whole-circuit figures come from ``signoff run signoff/pump.toml``.
 
 First review
 ------------
