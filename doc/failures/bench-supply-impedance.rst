@@ -5,4 +5,4 @@ The whole-circuit benches first fed VDD through 1 Ohm with no decoupling. Runs a
 
 The phase drivers draw current peaks of several milliamperes at every edge, and with 1 Ohm and no capacitance VDD became the stiffest node of the circuit. The benches now feed VDD through 10 mOhm, which stands for the supply grid of the macro. The sign-off options add ``itl4=50``, so that a hard time point is iterated rather than cut. Gear integration passed each failing instant tried with it, but a whole sign-off run with gear stopped at other instants just as often, so the options keep the default trapezoidal rule. An on-chip decoupling capacitor on VDD is the circuit-side fix and is not yet part of the design.
 
-With the well ties and plate pull-downs in the pump core (see the note on the pump core well lag), a sign-off run of the circuit under the trapezoidal rule stopped in the regulate bench at tt with SEL high, at 35 and 44 ns (200 uA and no load), again naming slice 0's stage-1 isolation box. The same 200 uA run passed that instant with gear integration, with reltol=1e-3, with a slower EN edge, with the box's shorted p-well junction left out, and with 1 Ohm and MOS decoupling on VDD. Under gear the regulate bench at tt with SEL high gave 0.134 % and 60.3 mV at 200 uA and 0.748 % at no load, and the function bench at tt still gave works = 1 in both ranges (well_forward_mv 272 and 205), so the sign-off options now use gear integration.
+With the well ties and plate pull-downs in the pump core (see the note on the pump core well lag), a sign-off run of the circuit under the trapezoidal rule stopped in the regulate bench at tt with SEL high, at 35 and 44 ns (200 uA and no load), again naming slice 0's stage-1 isolation box. The same 200 uA run passed that instant with gear integration, with reltol=1e-3, with a slower EN edge, with the box's shorted p-well junction left out, and with 1 Ohm and MOS decoupling on VDD. Under gear the regulate bench at tt with SEL high gave 0.134 % and 60.3 mV at 200 uA and 0.748 % at no load, and the function bench at tt still gave works = 1 in both ranges (well_forward_mv 272 and 205). A whole sign-off run under gear then stopped in two runs that the trapezoidal rule had finished, the function bench at ff_hot with SEL low at 1.067 us and the regulate bench at tt, 200 uA and SEL low at 1.20 us, both on the same box, and the second left the power row without a figure. The options therefore keep the trapezoidal rule, and the runs that stop stand in the pending list.

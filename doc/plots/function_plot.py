@@ -20,7 +20,7 @@ def main(folders, output):
         axis.axhspan(0.95 * target, 1.05 * target, color="0.9", zorder=0)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VBOOT (V)")
-    axis.set_title("function bench, schematic, tt, first sign-off run: EN at 1 us, 10 to 200 uA at 6 us", fontsize=9)
+    axis.set_title("function bench, schematic, tt: EN at 1 us, 10 to 200 uA at 6 us", fontsize=9)
     axis.legend(fontsize=8, loc="lower right")
     figure.tight_layout()
     figure.savefig(output)
