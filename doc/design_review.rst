@@ -21,7 +21,7 @@ First review
      - critical
      - The ring runs at 150 MHz in both ranges, the flying capacitors are 2.0 pF, and the switches are sized from the end-of-transfer gate drive: 24 um input NMOS and 72 um output PMOS (see the note on the pump core switch width).
      - pump_core bench at ss_cold and 200 uA in both ranges; rows vboot_mean, function and droop at ss_cold
-     - pump_core bench, ss_cold, 200 uA, pump always running: VBOOT 2.745 V with SEL high and 2.310 V with SEL low; gate drive at the end of a transfer 0.88 V and 0.84 V. Whole circuit: rows vboot_mean, function and droop at ss_cold in the results table of the README.
+     - pump_core bench, ss_cold, 200 uA, pump always running, with the rail precharge, well ties and plate pull-downs in place: VBOOT 2.745 V with SEL high and 2.310 V with SEL low; gate drive at the end of a transfer 0.88 V and 0.84 V. Whole circuit: rows vboot_mean, function and droop at ss_cold in the results table of the README.
    * - DR-2
      - The comparator needs about 10 ns on the rising tap ramp (1.3 mV/ns) and 17 ns on the falling one (0.25 mV/ns), so the ripple at ff_hot reaches 106 to 114 mV.
      - critical
@@ -37,7 +37,7 @@ First review
    * - DR-4
      - A stage-2 plate stalls 0.7 to 0.8 V above an n-well tied to the stage output, so the p+ drain forward-biases on every packet.
      - major
-     - The n-wells of the output PMOS are switched to the higher of the plates (see the second review, case 1). Open: the first edges from rest still forward-bias the wells (see the note on the pump core well lag).
+     - The n-wells of the output PMOS are switched to the higher of the plates (see the second review, case 1), and held at VDD above their plates while the pump is disabled (DR-13).
      - function bench figure well_forward_mv, project row well_forward (at most 300 mV)
      - Whole circuit: row well_forward in the results table of the README.
    * - DR-5
@@ -50,7 +50,7 @@ First review
      - A regulate run at 200 uA as long as the no-load one costs 30 to 50 CPU minutes at ss_cold.
      - major
      - The regulate length depends on the load (3 us under load, to the third burst with none); CI prints the wall time of each configuration.
-     - .ci/run wall time; CPU time in each run.log
+     - .ci/run wall time; analysis time and time points in each run.log
      - The CPU time of each whole-circuit run is in the README; a run at ss_cold takes well over the 5 CPU minutes of the budget, so that line of the plan is not met and stands in the pending list.
    * - DR-7
      - A non-overlap gap lets a stage conduct backwards, and the power budget left out the switching charge.
@@ -99,12 +99,32 @@ Second review
    * - 1
      - At ff_hot in the 2.2 V range a selector that ties each PMOS well to the higher of its plate and the stage output conducts only once the plate is a threshold above the output, so the p+ junction can be forward-biased by about 0.5 V, and no row judged well_forward_mv.
      - major
-     - Each stage of a slice has one well shared by its two output PMOS, charged from each plate through a PMOS gated by the other plate. ``works`` is 0 when well_forward_mv exceeds 300 mV, and the project row well_forward holds it under 300 mV at every corner. The case held: the first edges from rest still reach about 500 mV at ff_hot, and the row stands in the pending list.
+     - Each stage of a slice has one well shared by its two output PMOS, charged from each plate through a PMOS gated by the other plate. ``works`` is 0 when well_forward_mv exceeds 300 mV, and the project row well_forward holds it under 300 mV at every corner. The case held: with 2 um selectors the first edges from rest reached 675 mV at tt, which DR-13 mends; the first burst after an idle still reaches 321 mV at ff_hot with SEL low, and the row stands in the pending list.
      - function bench, rows function and well_forward
-     - Whole circuit: row well_forward in the results table of the README. With 2 um selectors the first sign-off run gave 675 mV at tt and 497 mV at ff_hot on the first edges from rest (see the note on the pump core well lag).
+     - Whole circuit: row well_forward in the results table of the README. The first sign-off run gave 675 mV at tt and 497 mV at ff_hot on the first edges from rest; the sign-off run of b1465e3 gave 273 and 204 mV at tt and 321 and 256 mV at ff_hot (see the note on the pump core well lag).
    * - 2
      - The mean and ripple rows bind on the extracted pump core, but the only configuration judges the schematic, so added top-plate parasitics could take the mean out of its band unseen.
      - major
      - Not built yet. The mean and ripple rows stay open until an analog configuration runs the regulate bench with the extracted pump core in the full circuit at every corner; the pending list carries that item.
      - pending item pump_core_analog
      - not run
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 18 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - DR-13
+     - With EN low the plates of a stage sit at one level and its well floats below them, so on the first edges after EN neither selector conducts until the plates are a threshold apart; the rising plate's p+ drain reached 675 mV against its well at tt.
+     - major
+     - The pump core takes EN. While it is low, long NMOS pull the plates below their wells and a PMOS tie fed from the inverted EN holds each well near VDD; once EN rises the tie's p+ sits at 0 V and lets go when VBOOT passes the well (see the note on the pump core well lag).
+     - function bench figure well_forward_mv, rows function_tt, function and well_forward
+     - Sign-off run of b1465e3: well_forward_mv 273 and 204 mV at tt (SEL low and high), so function_tt is met; 256 mV at ff_hot and 174 mV at ss_cold with SEL high. The first edges after EN reach 248 mV at ff_hot with SEL low, but the first burst after a 4 us idle reaches 321 mV there, so the rows function and well_forward stay open; ss_cold with SEL low stopped in ngspice at 1.46 us.

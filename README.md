@@ -2,7 +2,7 @@
 
 wlpump is a hard macro that raises the 1.2 V core supply of an SG13G2 microcontroller to VBOOT, the boosted rail of its embedded gain-cell DRAM word lines. VBOOT is 2.2 V with SEL low and 2.7 V with SEL high, and it supplies up to 200 uA into a 100 pF load from a supply of 1.08 to 1.32 V between -40 and 125 C.
 
-A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with hysteresis, which compares it with the 0.8 V reference VREF. While the rail is low, the comparator output RUN starts a current-starved five-stage ring oscillator. Each ring tap drives a phase generator, and each phase generator drives one slice of a five-slice, two-stage cross-coupled pump. The taps are a tenth of a period apart, so the output receives ten small packets per period, and each phase generator freezes its slice as soon as RUN falls and resumes at its own tap's next matching level. In the 2.2 V range SEL parks two of the five slices.
+A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with hysteresis, which compares it with the 0.8 V reference VREF. While the rail is low, the comparator output RUN starts a current-starved five-stage ring oscillator. Each ring tap drives a phase generator, and each phase generator drives one slice of a five-slice, two-stage cross-coupled pump. The taps are a tenth of a period apart, so the output receives ten small packets per period, and each phase generator freezes its slice as soon as RUN falls and resumes at its own tap's next matching level. In the 2.2 V range SEL parks two of the five slices. While EN is low the pump core holds each of its n-wells at VDD and pulls its flying-capacitor plates below them, so that the first edges after EN never forward-bias a p+ diffusion against its well.
 
 ```
  VREF ---------+
@@ -10,7 +10,7 @@ A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with h
  IBIAS --> +------------+  RUN   +----------+  T0..T4  +---------------+  P0/PB0..P4/PB4  +-----------+
  EN -----> | comparator |---+--->| ring_osc |--------->| phase_gen x 5 |----------------->| pump_core |--+--> VBOOT
            +------------+   |    +----------+          +---------------+                  +-----------+  |
-               ^     NBIAS  +--------------------------> RUN     ^ SEL                                   |
+               ^     NBIAS  +--------------------------> RUN     ^ SEL                         ^ EN      |
                | TAP    (NBIAS also to ring_osc)                                                         |
            +---------+                                                                                   |
  SEL ----->| divider |<----------------------------------------------------------------------------------+
@@ -31,25 +31,25 @@ A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with h
 
 ## Results
 
-This is a first cut on transistors. Every figure below comes from the schematic, with the kit's junction areas and estimated wire loads, in the first sign-off run, `signoff run signoff/pump.toml` made by `.ci/run` on a clean clone of an earlier revision whose circuits, benches and sign-off options are the same as this one's (later changes touched only measurement code that these benches do not change, and documents). That run was stopped before its last runs had finished; the figures are those of the runs that had. Nothing is drawn or extracted yet, and there is no model yet, so no figure comes from either. A cell that reads "stopped at" names the time at which ngspice gave up with "timestep too small"; that run gave no figure. Every row that is unmet or unmeasured stands in `signoff/pending` with its reason.
+This is a first cut on transistors. Every figure below comes from the schematic, with the kit's junction areas and estimated wire loads, in the sign-off run `signoff run signoff/pump.toml` that `.ci/run` made on a clean clone of revision b1465e3, whose circuits, benches and sign-off options are those of this revision. Nothing is drawn or extracted yet, and there is no model yet, so no figure comes from either. A cell that reads "stopped at" names the time at which ngspice gave up with "timestep too small" (each time on the stage-1 isolation box of slice 0); that run gave no figure. Every row that is unmet or unmeasured stands in `signoff/pending` with its reason.
 
 | Row and figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function (works, SEL low / high) | min 1 | 0 / 0 | stopped at 1.25 us / no operating point | 0 / 0 |
-| rating (stress_pct, SEL low / high) | max 100 % | 76.6 / 92.8 | stopped at 1.25 us / no operating point | 82.5 / 91.6 |
-| startup (t_start_us, SEL high) | max 5 us | 3.89 | no operating point | 3.01 |
-| droop (droop_mv, SEL high) | max 120 mV | 139 | no operating point | 66.9 |
-| well_forward (mV, SEL low / high) | max 300 mV | 675 / 678 | stopped at 1.25 us / no operating point | 489 / 497 |
-| vboot_mean at 0 uA (%, SEL low / high) | -5 to 5 % | 0.559 / 0.702 | 0.465 / 0.379 | 0.216 / stopped at 45.99 us |
-| vboot_mean at 200 uA (%, SEL low / high) | -5 to 5 % | 0.102 / 0.131 | stopped at 0.80 us / not run | stopped at 0.21 us / 0.287 |
-| ripple at 200 uA (mV, SEL low / high) | max 100 mV (stretch 50) | 52.6 / 60.3 | stopped at 0.80 us / not run | stopped at 0.21 us / 79.1 |
-| standby (uA, SEL low / high) | max 40 uA | 14 / 11.8 | 9.38 / 10.9 | 25.9 / stopped at 45.99 us |
-| power at 200 uA, SEL low (mW) | max 1.8 mW, tt | 1.02 | stopped at 0.80 us | stopped at 0.21 us |
-| efficiency at 200 uA, SEL low (%) | min 45 %, tt, stretch | 43.2 | stopped at 0.80 us | stopped at 0.21 us |
+| function_tt and function (works, SEL low / high) | min 1 | 1 / 1 | stopped at 1.46 us / 1 | 0 / 1 |
+| rating (stress_pct, SEL low / high) | max 100 % | 83.0 / 95.2 | stopped at 1.46 us / 90.0 | 84.2 / 96.9 |
+| startup (t_start_us, SEL high) | max 5 us | 3.90 | 3.43 | 3.03 |
+| droop (droop_mv, SEL high) | max 120 mV | 139 | 94.5 | 69.1 |
+| well_forward (mV, SEL low / high) | max 300 mV | 273 / 204 | stopped at 1.46 us / 174 | 321 / 256 |
+| vboot_mean at 0 uA (%, SEL low / high) | -5 to 5 % | 0.587 / stopped at 0.044 us | stopped at 37.9 us / 0.341 | 0.155 / -0.410 |
+| vboot_mean at 200 uA (%, SEL low / high) | -5 to 5 % | 0.031 / stopped at 0.035 us | stopped at 0.80 us / stopped at 0.50 us | 0.258 / 0.283 |
+| ripple at 200 uA (mV, SEL low / high) | max 100 mV (stretch 50) | 56.2 / stopped at 0.035 us | stopped at 0.80 us / stopped at 0.50 us | 68.7 / 76.2 |
+| standby (uA, SEL low / high) | max 40 uA | 11.3 / stopped at 0.044 us | stopped at 37.9 us / 11.1 | 28.0 / 45.4 |
+| power at 200 uA, SEL low (mW) | max 1.8 mW, tt | 1.04 | | |
+| efficiency at 200 uA, SEL low (%) | min 45 %, tt, stretch | 42.3 | | |
 
 ![VBOOT in the function bench at tt](doc/plots/function_tt.png)
 
-The plot, drawn by `doc/plots/function_plot.py` from the same run, shows the main fault of this cut: on start-up the pump runs on past its target, to 3.07 V with SEL high, and VBOOT then decays back into its band at the 10 uA load. Regulation after the load step holds the band.
+The plot, drawn by `doc/plots/function_plot.py` from the same run, shows the main remaining fault of this cut: on start-up the pump runs on past its target, to 3.06 V with SEL high and 2.53 V with SEL low, and VBOOT then decays back into its band at the 10 uA load, so the pre-step mean with SEL high is 3.5 % high and the droop after the load step reads 139 mV. Regulation after the load step holds the band. At ff_hot with SEL low the wells forward-bias by 321 mV on the first burst after the pump has idled for about 4 us after its start-up overshoot, although the first edges after EN stay at 248 mV; at ff_hot with SEL high the standby current is 45.4 uA.
 
 The output-referred sigma of the comparator and divider offset, from 30 fixed-seed mismatch samples of the trip bench at tt in the same run, is 0.596 % with SEL low and 0.582 % with SEL high (limit 1.667 %).
 
@@ -64,15 +64,15 @@ Block benches, on the schematic, from `make BENCH CORNER=...`:
 | phase, last edge after RUN falls, worst edge into 4.5 pF | 0.68 ns, 0.75 ns | 0.97 ns, 0.96 ns | 0.27 ns, 0.68 ns |
 | phase, leakage of five phase generators and the parked ring | 2.0 uA | 2.1 uA | 7.0 uA |
 
-The pump_core figures were taken before the rail precharge diodes were added; the other block figures are of the blocks as they stand.
+The pump_core figures are of the core as it stands, with its well ties and plate pull-downs; the other block figures are of the blocks as they stand. The rising comparator delay misses its 4 ns target at every corner.
 
-The rising comparator delay misses its 4 ns target at every corner. The whole-circuit runs take far longer than the plan's 5 CPU minutes at ss_cold:
+The whole-circuit runs take far longer than the plan's 5 CPU minutes. Each figure below is the analysis time that ngspice reported for one single-threaded run in the same sign-off run, with eight runs sharing eight cores, and the count of accepted time points:
 
-| Run (elapsed time of one single-threaded ngspice run, SEL high) | tt | ss_cold |
-|---|---|---|
-| function, SEL high | 17.7 min | no operating point; in a later run with gear integration, over 42 min without finishing |
-| regulate at 200 uA, SEL high | 9.7 min | not run |
-| regulate with no load, SEL high | 11.7 min | 12.3 min |
+| Run | tt, SEL low / high | ss_cold, SEL low / high | ff_hot, SEL low / high |
+|---|---|---|---|
+| function, 9 us | 14.4 min, 68,303 / 16.3 min, 77,502 | 3.8 min to its stop, 12,981 / 34.9 min, 125,584 | 11.3 min, 58,735 / 11.8 min, 63,134 |
+| regulate at 200 uA, 3 us | 8.7 min, 29,718 / 8 s to its stop, 207 | 3.9 min to its stop, 12,891 / 2.7 min to its stop, 10,144 | 5.5 min, 23,941 / 6.0 min, 26,584 |
+| regulate with no load, 50 us | 11.1 min, 100,949 / 13 s to its stop, 333 | 7.9 min to its stop, 76,623 / 10.0 min, 102,072 | 10.1 min, 101,157 / 10.5 min, 101,855 |
 
 ## Set-up
 
@@ -82,7 +82,7 @@ The main job, the function bench at the typical corner in both ranges with its f
 
     make function SEL=0 && make function SEL=1
 
-Each run takes about 25 minutes. At this revision both stop in ngspice before the end of the sequence, as the results table shows, and then print the simulator's message instead of the figures.
+Each run takes 15 to 17 minutes on one core and prints the bench's figures, among them `works = 1`, `t_start_us` and `well_forward_mv`, with the rows that they meet or miss.
 
 The tests of the measurements:
 
