@@ -19,7 +19,7 @@ xpb1 V1 A1 B1 N1 sg13_hv_pmos w=72u l=0.5u ng=12
 
 * stage 1 well selectors
 * Each plate charges the well through a PMOS gated by the other plate, so the well follows the higher plate.
-* 2 um: 6 um took 70 mV from VBOOT at ss_cold with SEL low and gave no lower peak on the first edges
+* 2 um: 6 um lowered the first-edge peak by 25 mV at tt but took 70 mV from VBOOT at ss_cold with SEL low
 xsa1 N1 B1 A1 N1 sg13_hv_pmos w=2u l=0.5u
 xsb1 N1 A1 B1 N1 sg13_hv_pmos w=2u l=0.5u
 
@@ -27,6 +27,7 @@ xsb1 N1 A1 B1 N1 sg13_hv_pmos w=2u l=0.5u
 * The tie is fed from PARK, not VDD: it holds the well at VDD while disabled, and once enabled its p+ sits at 0 V,
 * so a well that the selectors pull below VDD on the way up never forward-biases it. It lets go once VBOOT passes the well.
 xtie1 N1 VBOOT PARK N1 sg13_hv_pmos w=1u l=1u
+
 * n-well to substrate junction, estimated
 xwa1 N1 VSS cparasitic c=50f
 
@@ -49,6 +50,7 @@ xsb2 N2 A2 B2 N2 sg13_hv_pmos w=2u l=0.5u
 
 * stage 2 well rest
 xtie2 N2 VBOOT PARK N2 sg13_hv_pmos w=1u l=1u
+
 xwa2 N2 VSS cparasitic c=50f
 
 * plate rest
