@@ -31,7 +31,7 @@ A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with h
 
 ## Results
 
-This is a first cut on transistors. Every figure below comes from the schematic, with the kit's junction areas and estimated wire loads, in the sign-off run `signoff run signoff/pump.toml` that `.ci/run` made on a clean clone of revision b1465e3, whose circuits, benches and sign-off options are those of this revision. Nothing is drawn or extracted yet, and there is no model yet, so no figure comes from either. A cell that reads "stopped at" names the time at which ngspice gave up with "timestep too small" (each time on the stage-1 isolation box of slice 0); that run gave no figure. Every row that is unmet or unmeasured stands in `signoff/pending` with its reason.
+This is a first cut on transistors. Every figure below comes from the schematic, with the kit's junction areas and estimated wire loads, in the sign-off run `signoff run signoff/pump.toml` that `.ci/run` made on a clean clone of revision b1465e3, whose circuits, benches and sign-off options are those of this revision. A later `.ci/run` on a clean clone of 8a079f4 gave the same figures and the same counts of time points, with analysis times within 5 %. Nothing is drawn or extracted yet, and there is no model yet, so no figure comes from either. A cell that reads "stopped at" names the time at which ngspice gave up with "timestep too small" (each time on the stage-1 isolation box of slice 0); that run gave no figure. Every row that is unmet or unmeasured stands in `signoff/pending` with its reason.
 
 | Row and figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
