@@ -3,19 +3,21 @@ word-line pump start-up, regulation and load step
 
 * supply and bench inputs through their source impedance
 vsupply supply 0 {vdd}
-* 10 mOhm of supply grid; 1 Ohm with no decoupling stopped ngspice on timestep
-rsupply supply vdd 0.01
+* the macro's share of the core grid
+rsupply supply vdd 1
 vreference reference 0 {vref}
 rreference reference vref 1k
 ibias 0 ibias {ibias}
-venable enable 0 pulse(0 {vdd} 1u 1n 1n 1 2)
+* EN rises once the operating point is found
+venable enable 0 pwl(0 0 20n 0 21n {vdd})
 renable enable en 1k
 vselect select 0 {sel*vdd}
 rselect select sel 1k
 
-* load: 10 uA from enable, 200 uA from 6 us with a 10 ns edge
+* load: 10 uA from enable, 200 uA from 5.1 us with a 10 ns edge
+* The step waits until the start-up limit of 5 us after EN has passed, so that a late start-up is seen as one.
 cload vboot 0 100p
-iload vboot 0 pwl(0 0 1u 0 1.01u 10u 6u 10u 6.01u 200u)
+iload vboot 0 pwl(0 0 20n 0 30n 10u 5.1u 10u 5.11u 200u)
 
 xdut vdd 0 vboot vref ibias en sel wlpump
 
@@ -27,7 +29,9 @@ foreach s 0 1 2 3 4
   save v(xdut.xcore.xs{$s}.a1) v(xdut.xcore.xs{$s}.b1) v(xdut.xcore.xs{$s}.n1)
   save v(xdut.xcore.xs{$s}.a2) v(xdut.xcore.xs{$s}.b2) v(xdut.xcore.xs{$s}.n2)
 end
-tran 0.1n 9u 0 0.2n
+* A maximum step of 0.5 or 2 ns let ngspice accept a point inside the comparator's first decision after EN
+* from which it found no next one; 0.2 ns and 1 ns ran through it.
+tran 1n 7.1u 0 0.2n
 
 let vboot = v(vboot)
 let en = v(en)

@@ -34,35 +34,35 @@ xslice3 phase_vdd3 0 t3 run select p3 pb3 phase_gen
 xslice4 phase_vdd4 0 t4 run select p4 pb4 phase_gen
 
 * pump bottom plates, two flying capacitors and 0.5 pF of parasitic on each output
-xplate_p0a plate p0 cap_cmim w=36.5u l=36.5u
-xplate_p0b plate p0 cap_cmim w=36.5u l=36.5u
+xplate_p0a plate p0 cap_cmim w=43u l=43u
+xplate_p0b plate p0 cap_cmim w=43u l=43u
 xwire_p0 p0 0 cparasitic c=0.5p
-xplate_pb0a plate pb0 cap_cmim w=36.5u l=36.5u
-xplate_pb0b plate pb0 cap_cmim w=36.5u l=36.5u
+xplate_pb0a plate pb0 cap_cmim w=43u l=43u
+xplate_pb0b plate pb0 cap_cmim w=43u l=43u
 xwire_pb0 pb0 0 cparasitic c=0.5p
-xplate_p1a plate p1 cap_cmim w=36.5u l=36.5u
-xplate_p1b plate p1 cap_cmim w=36.5u l=36.5u
+xplate_p1a plate p1 cap_cmim w=43u l=43u
+xplate_p1b plate p1 cap_cmim w=43u l=43u
 xwire_p1 p1 0 cparasitic c=0.5p
-xplate_pb1a plate pb1 cap_cmim w=36.5u l=36.5u
-xplate_pb1b plate pb1 cap_cmim w=36.5u l=36.5u
+xplate_pb1a plate pb1 cap_cmim w=43u l=43u
+xplate_pb1b plate pb1 cap_cmim w=43u l=43u
 xwire_pb1 pb1 0 cparasitic c=0.5p
-xplate_p2a plate p2 cap_cmim w=36.5u l=36.5u
-xplate_p2b plate p2 cap_cmim w=36.5u l=36.5u
+xplate_p2a plate p2 cap_cmim w=43u l=43u
+xplate_p2b plate p2 cap_cmim w=43u l=43u
 xwire_p2 p2 0 cparasitic c=0.5p
-xplate_pb2a plate pb2 cap_cmim w=36.5u l=36.5u
-xplate_pb2b plate pb2 cap_cmim w=36.5u l=36.5u
+xplate_pb2a plate pb2 cap_cmim w=43u l=43u
+xplate_pb2b plate pb2 cap_cmim w=43u l=43u
 xwire_pb2 pb2 0 cparasitic c=0.5p
-xplate_p3a plate p3 cap_cmim w=36.5u l=36.5u
-xplate_p3b plate p3 cap_cmim w=36.5u l=36.5u
+xplate_p3a plate p3 cap_cmim w=43u l=43u
+xplate_p3b plate p3 cap_cmim w=43u l=43u
 xwire_p3 p3 0 cparasitic c=0.5p
-xplate_pb3a plate pb3 cap_cmim w=36.5u l=36.5u
-xplate_pb3b plate pb3 cap_cmim w=36.5u l=36.5u
+xplate_pb3a plate pb3 cap_cmim w=43u l=43u
+xplate_pb3b plate pb3 cap_cmim w=43u l=43u
 xwire_pb3 pb3 0 cparasitic c=0.5p
-xplate_p4a plate p4 cap_cmim w=36.5u l=36.5u
-xplate_p4b plate p4 cap_cmim w=36.5u l=36.5u
+xplate_p4a plate p4 cap_cmim w=43u l=43u
+xplate_p4b plate p4 cap_cmim w=43u l=43u
 xwire_p4 p4 0 cparasitic c=0.5p
-xplate_pb4a plate pb4 cap_cmim w=36.5u l=36.5u
-xplate_pb4b plate pb4 cap_cmim w=36.5u l=36.5u
+xplate_pb4a plate pb4 cap_cmim w=43u l=43u
+xplate_pb4b plate pb4 cap_cmim w=43u l=43u
 xwire_pb4 pb4 0 cparasitic c=0.5p
 
 .control

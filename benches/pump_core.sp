@@ -10,15 +10,15 @@ iload vboot 0 pwl(0 0 20n 200u)
 cload vboot 0 100p
 
 * phases, slice k rising at its tap's place in the period
-* Slices 3 and 4 are parked with SEL low, as their phase generators would be.
+* Slice 4 is parked with SEL low, as its phase generator would be.
 vp0 p0s 0 pulse(0 {vdd} {0.0*period} {edge} {edge} {half} {period})
 vb0 pb0s 0 pulse({vdd} 0 {0.0*period} {edge} {edge} {half} {period})
 vp1 p1s 0 pulse(0 {vdd} {0.6*period} {edge} {edge} {half} {period})
 vb1 pb1s 0 pulse({vdd} 0 {0.6*period} {edge} {edge} {half} {period})
 vp2 p2s 0 pulse(0 {vdd} {0.2*period} {edge} {edge} {half} {period})
 vb2 pb2s 0 pulse({vdd} 0 {0.2*period} {edge} {edge} {half} {period})
-vp3 p3s 0 pulse(0 {vdd*sel} {0.8*period} {edge} {edge} {half} {period})
-vb3 pb3s 0 pulse({vdd} {vdd*(1-sel)} {0.8*period} {edge} {edge} {half} {period})
+vp3 p3s 0 pulse(0 {vdd} {0.8*period} {edge} {edge} {half} {period})
+vb3 pb3s 0 pulse({vdd} 0 {0.8*period} {edge} {edge} {half} {period})
 vp4 p4s 0 pulse(0 {vdd*sel} {0.4*period} {edge} {edge} {half} {period})
 vb4 pb4s 0 pulse({vdd} {vdd*(1-sel)} {0.4*period} {edge} {edge} {half} {period})
 rp0 p0s p0 {rdrive}

@@ -3,8 +3,8 @@ word-line pump regulation at a steady load
 
 * supply and bench inputs through their source impedance
 vsupply supply 0 {vdd}
-* 10 mOhm of supply grid; 1 Ohm with no decoupling stopped ngspice on timestep
-rsupply supply vdd 0.01
+* the macro's share of the core grid
+rsupply supply vdd 1
 vreference reference 0 {vref}
 rreference reference vref 1k
 ibias 0 ibias {ibias}
@@ -23,15 +23,16 @@ xdut vdd 0 vboot vref ibias en sel wlpump
 * start 1 % under the target, so the first burst begins at once
 .ic v(vboot)={0.99*(2.2+0.5*sel)} v(xdut.xcore.v1)={0.99*(1.6+0.4*sel)}
 
-* 3 us under load; with no load long enough for three bursts at the slowest leakage
-.csparam stop={iload > 0 ? 3u : 50u}
+* under load 0.3 us to settle and 1 us measured; with no load three bursts after the first at the slowest leakage
+* The maximum step bounds the comparator's decisions, which a longer one can step into without a way out.
+.csparam stop={iload > 0 ? 1.3u : 45u}
 .csparam maxstep={iload > 0 ? 0.2n : 0.5n}
 
 .control
 set num_threads=1
 save v(vboot) v(xdut.run) i(vsupply)
 
-tran 0.1n $&stop 0 $&maxstep
+tran 1n $&stop 0 $&maxstep
 
 let vboot = v(vboot)
 let idd = -i(vsupply)

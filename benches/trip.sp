@@ -1,8 +1,8 @@
 divider and comparator trip points on a slow VBOOT ramp
 
 vsupply supply 0 {vdd}
-* 10 mOhm of supply grid; 1 Ohm with no decoupling stopped ngspice on timestep
-rsupply supply vdd 0.01
+* the macro's share of the core grid
+rsupply supply vdd 1
 vreference reference 0 {vref}
 rreference reference vref 1k
 ibias 0 ibias {ibias}

@@ -12,11 +12,15 @@ HEAD = """\
 * 40 um keeps the on-resistance near 300 Ohm at ss_cold with a 1.08 V gate, under the 500 Ohm that holds the ratio to 0.1 %
 xsw X SEL VSS VSS sg13_hv_nmos w=40u l=0.6u ng=4
 
-* speed-up capacitors in inverse proportion to each segment, so the tap ratio holds at high frequency
-* 0.45 pF across the top segment swamps the string's own capacitance to substrate
-xct VBOOT TAP cap_cmim w=17.32u l=17.32u
-xcm TAP X cap_cmim w=26.69u l=26.69u
-xcb X VSS cap_cmim w=44.66u l=44.66u
+* speed-up capacitors, so the tap ratio holds on a start-up ramp
+* The units' own capacitance to substrate, about 1.9 fF each, loads the tap like some 0.26 pF to ground, so the
+* capacitors are not in inverse proportion to the segments. The middle one sets the tap ratio with the switch
+* closed and the bottom one with it open, so one set balances both ranges. The top one is set so that at ss_cold
+* on the slowest ramp the tap reads a little high, and every faster ramp and corner reads higher: start-up then
+* stops early and recovers within the string's time constant instead of overshooting.
+xct VBOOT TAP cap_cmim w=21.6u l=21.6u
+xcm TAP X cap_cmim w=29.1u l=29.1u
+xcb X VSS cap_cmim w=40.82u l=40.82u
 
 * tap wiring to the comparator
 xwt TAP VSS cparasitic c=20f

@@ -1,9 +1,10 @@
 .subckt pump_slice VDD VSS PARK V1 VBOOT P PB
 
 * stage 1 flying capacitors
-* 2.0 pF from the end-of-transfer gate drive at ss_cold, not from 1/(fC)
-xca1 A1 P cap_cmim w=36.5u l=36.5u
-xcb1 B1 PB cap_cmim w=36.5u l=36.5u
+* 2.8 pF: at ss_cold and 200 uA the core alone gives 2.75, 2.81, 2.85 and 2.88 V with SEL high at 2.0, 2.4, 2.8
+* and 3.2 pF, and a part with the +3-sigma offset needs about 2.79 V to reach its upper trip.
+xca1 A1 P cap_cmim w=43u l=43u
+xcb1 B1 PB cap_cmim w=43u l=43u
 
 * stage 1 input switches, isolated p-well on VDD
 * The kit's MOS subcircuits compute junction areas and perimeters from w and ng.
@@ -28,12 +29,12 @@ xsb1 N1 A1 B1 N1 sg13_hv_pmos w=2u l=0.5u
 * so a well that the selectors pull below VDD on the way up never forward-biases it. It lets go once VBOOT passes the well.
 xtie1 N1 VBOOT PARK N1 sg13_hv_pmos w=1u l=1u
 
-* n-well to substrate junction, estimated
-xwa1 N1 VSS cparasitic c=50f
+* n-well to substrate junction, estimated, as no extracted device carries it
+xwn1 N1 VSS cparasitic c=50f
 
 * stage 2 flying capacitors, on the opposite phase to stage 1
-xca2 A2 PB cap_cmim w=36.5u l=36.5u
-xcb2 B2 P cap_cmim w=36.5u l=36.5u
+xca2 A2 PB cap_cmim w=43u l=43u
+xcb2 B2 P cap_cmim w=43u l=43u
 
 * stage 2 input switches, isolated p-well on V1
 xna2 A2 B2 V1 V1 sg13_hv_nmos w=24u l=0.6u ng=4
@@ -50,8 +51,7 @@ xsb2 N2 A2 B2 N2 sg13_hv_pmos w=2u l=0.5u
 
 * stage 2 well rest
 xtie2 N2 VBOOT PARK N2 sg13_hv_pmos w=1u l=1u
-
-xwa2 N2 VSS cparasitic c=50f
+xwn2 N2 VSS cparasitic c=50f
 
 * plate rest
 * While the pump is disabled these pull the plates 0.3 to 0.5 V below the wells, so that the first edges after EN
@@ -61,15 +61,14 @@ xrest_b1 B1 PARK VSS VSS sg13_hv_nmos w=0.3u l=60u
 xrest_a2 A2 PARK VSS VSS sg13_hv_nmos w=0.3u l=60u
 xrest_b2 B2 PARK VSS VSS sg13_hv_nmos w=0.3u l=60u
 
-* top-plate wiring
-xwta1 A1 VSS cparasitic c=40f
-xwtb1 B1 VSS cparasitic c=40f
-xwta2 A2 VSS cparasitic c=40f
-xwtb2 B2 VSS cparasitic c=40f
-
-* bottom plates and phase lines from the drivers
-xwp P VSS cparasitic c=150f
-xwpb PB VSS cparasitic c=150f
+* wiring, from Magic's extraction of the drawn core
+* The whole-circuit benches simulate this schematic, because the sign-off extraction cannot read the isolation box.
+xwa1 A1 VSS cparasitic c=47f
+xwb1 B1 VSS cparasitic c=47f
+xwa2 A2 VSS cparasitic c=47f
+xwb2 B2 VSS cparasitic c=47f
+xwp P VSS cparasitic c=52f
+xwpb PB VSS cparasitic c=52f
 .ends pump_slice
 
 .subckt pump_core VDD VSS VBOOT EN P0 PB0 P1 PB1 P2 PB2 P3 PB3 P4 PB4
@@ -101,7 +100,8 @@ xr5 VBOOT VSS cap_cmim w=74.5u l=74.5u
 xprecharge1 VDD VDD V1 VSS sg13_hv_nmos w=4u l=0.6u
 xprecharge2 VDD VDD VBOOT VSS sg13_hv_nmos w=4u l=0.6u
 
-* common rails across the five slices
-xwv1 V1 VSS cparasitic c=150f
-xwvb VBOOT VSS cparasitic c=200f
+* wiring of the common rails, from Magic's extraction
+xwv1 V1 VSS cparasitic c=230f
+xwvboot VBOOT VSS cparasitic c=337f
+xwpark PARK VSS cparasitic c=302f
 .ends pump_core

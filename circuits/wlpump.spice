@@ -7,15 +7,19 @@ xcomparator VDD VSS VREF TAP IBIAS EN RUN NBIAS comparator
 * clock
 xring VDD VSS RUN NBIAS T0 T1 T2 T3 T4 ring_osc
 
-* phase generators, slices 3 and 4 parked in the 2.2 V range
+* phase generators, slice 4 parked in the 2.2 V range
+* Parking two slices left the 2.2 V range at 2.31 V at ss_cold and 200 uA; with one parked the core gives 2.66 V.
 xphase0 VDD VSS T0 RUN VDD P0 PB0 phase_gen
 xphase1 VDD VSS T1 RUN VDD P1 PB1 phase_gen
 xphase2 VDD VSS T2 RUN VDD P2 PB2 phase_gen
-xphase3 VDD VSS T3 RUN SEL P3 PB3 phase_gen
+xphase3 VDD VSS T3 RUN VDD P3 PB3 phase_gen
 xphase4 VDD VSS T4 RUN SEL P4 PB4 phase_gen
 
 * pump
 xcore VDD VSS VBOOT EN P0 PB0 P1 PB1 P2 PB2 P3 PB3 P4 PB4 pump_core
+
+* supply decoupling
+xdecap VDD VSS supply_decap
 
 * long nets
 xwrun RUN VSS cparasitic c=30f

@@ -52,6 +52,9 @@ def measure(time, vboot, en, stress, forward, vdd, target, step):
     recover_us = recover * 1e6
     post = time_mean(time, vboot, time[-1] - AVERAGE, time[-1])
 
+    _, running = window(time, vboot, enable, time[-1])
+    peak_pct = (running.max() / target - 1) * 100
+
     # devices
     stress_pct = float(np.max(stress))
     forward_mv = float(np.max(forward)) * 1e3
@@ -73,6 +76,7 @@ def measure(time, vboot, en, stress, forward, vdd, target, step):
         "well_forward_mv": forward_mv,
         "vboot_pre_v": pre,
         "vboot_post_v": post,
+        "vboot_peak_pct": peak_pct,
         "works": 1.0 if works else 0.0,
     }
 

@@ -57,7 +57,18 @@ def test_start_counts_last_entry_after_overshoot():
     figures = measure(record(rail))
     # back under 2.835 V at 2.5 + 0.065 / 0.2 us
     assert figures["t_start_us"] == pytest.approx(2.825 - ENABLE_US, abs=1e-6)
+    assert figures["vboot_peak_pct"] == pytest.approx((2.9 / 2.7 - 1) * 100, abs=1e-6)
     assert figures["works"] == 1.0
+
+
+def test_peak_counts_only_after_enable():
+    # 3 V before EN, a 2.75 V start-up peak after it, and a 2.8 V peak after the load step
+    rail = [(0, 3.0), (0.9, 3.0), (1.0, 1.1), (2.5, 2.75), (3.0, 2.7), (6.3, 2.7), (6.4, 2.8), (6.5, 2.7), (9, 2.7)]
+    figures = measure(record(rail))
+    assert figures["vboot_peak_pct"] == pytest.approx((2.8 / 2.7 - 1) * 100, abs=1e-6)
+    rail = [(0, 3.0), (0.9, 3.0), (1.0, 1.1), (2.5, 2.75), (3.0, 2.7), (9, 2.7)]
+    figures = measure(record(rail))
+    assert figures["vboot_peak_pct"] == pytest.approx((2.75 / 2.7 - 1) * 100, abs=1e-6)
 
 
 def test_start_against_low_target():
@@ -257,7 +268,7 @@ def test_script_prints_figures(tmp_path):
     result = script(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = {name: float(number) for name, number in (line.split(" = ") for line in result.stdout.splitlines())}
-    assert list(figures) == ["t_start_us", "droop_mv", "recover_us", "stress_pct", "well_forward_mv", "vboot_pre_v", "vboot_post_v", "works"]
+    assert list(figures) == ["t_start_us", "droop_mv", "recover_us", "stress_pct", "well_forward_mv", "vboot_pre_v", "vboot_post_v", "vboot_peak_pct", "works"]
     assert figures["t_start_us"] == pytest.approx(2.83125 - ENABLE_US, abs=1e-5)
     assert figures["droop_mv"] == pytest.approx(300.0, rel=1e-5)
     assert figures["recover_us"] == pytest.approx(0.64, abs=1e-5)

@@ -58,6 +58,7 @@ def test_mean_ripple_and_current_under_load():
     assert figures["vboot_err_pct"] == pytest.approx((2.72 / 2.7 - 1) * 100, abs=1e-6)
     assert figures["ripple_mv"] == pytest.approx(80.0, abs=1e-6)
     assert figures["idd_ua"] == pytest.approx(500.0, rel=1e-6)
+    assert figures["idd_peak_ma"] == pytest.approx(0.9, rel=1e-6)
     assert figures["p_supply_mw"] == pytest.approx(0.6, rel=1e-6)
     assert figures["efficiency_pct"] == pytest.approx(100 * 2.72 * 2e-4 / (1.2 * 5e-4), rel=1e-6)
 
@@ -100,7 +101,7 @@ def idle(troughs=(2.66, 2.65), falls=3):
 
 def test_current_over_whole_bursts_without_load():
     waves = idle()
-    figures = regulate.measure(waves["time"], waves["vboot"], waves["idd"], waves["run"], VDD, 2.7, 0.0, 1e-6)
+    figures = regulate.measure(waves["time"], waves["vboot"], waves["idd"], waves["run"], VDD, 2.7, 0.0, 0.4e-6)
     # 10 uA for 2 us, 200 uA for 0.2 us, 10 uA for 2 us, 200 uA for 0.1 us
     mean = (10 * 2.0 + 200 * 0.2 + 10 * 2.0 + 200 * 0.1) / 4.3
     assert figures["idd_ua"] == pytest.approx(mean, rel=1e-6)
@@ -113,7 +114,7 @@ def test_current_over_whole_bursts_without_load():
 @pytest.mark.parametrize("troughs", [(2.66, 2.65), (2.65, 2.66)])
 def test_ripple_without_load_takes_deeper_trough(troughs):
     waves = idle(troughs)
-    figures = regulate.measure(waves["time"], waves["vboot"], waves["idd"], waves["run"], VDD, 2.7, 0.0, 1e-6)
+    figures = regulate.measure(waves["time"], waves["vboot"], waves["idd"], waves["run"], VDD, 2.7, 0.0, 0.4e-6)
     assert figures["ripple_mv"] == pytest.approx(50.0, abs=1e-6)
 
 
@@ -121,7 +122,31 @@ def test_ripple_without_load_takes_deeper_trough(troughs):
 def test_too_few_bursts_fail(falls):
     waves = idle(falls=falls)
     with pytest.raises(MeasureError):
+        regulate.measure(waves["time"], waves["vboot"], waves["idd"], waves["run"], VDD, 2.7, 0.0, 0.4e-6)
+
+
+def test_burst_ends_before_settle_are_not_counted():
+    waves = idle()
+    with pytest.raises(MeasureError):
         regulate.measure(waves["time"], waves["vboot"], waves["idd"], waves["run"], VDD, 2.7, 0.0, 1e-6)
+
+
+def test_chatter_at_the_end_of_a_burst_is_one_end():
+    # RUN high 0 to 0.5, chatters low for 20 ns at 0.45 us, then bursts at 2.5 and 4.7 us
+    edges = [0.45, 0.47, 0.5, 2.5, 2.7, 4.7, 4.8, 5.5]
+    waves = idle()
+    chattering = sample({"run": pulses(edges, VDD, 0.0, True)}, 6.0)
+    run = np.interp(waves["time"], chattering["time"], chattering["run"])
+    ends = regulate.burst_ends(waves["time"], run, VDD)
+    assert ends == pytest.approx([0.5e-6, 2.7e-6, 4.8e-6], abs=2e-9)
+    figures = regulate.measure(waves["time"], waves["vboot"], waves["idd"], run, VDD, 2.7, 0.0, 0.4e-6)
+    assert figures["run_duty_pct"] == pytest.approx(100 * 0.3 / 4.3, abs=0.1)
+
+
+def test_duty_of_run_under_load():
+    waves = loaded()
+    figures = regulate.measure(waves["time"], waves["vboot"], waves["idd"], waves["run"], VDD, 2.7, 2e-4, 1e-6)
+    assert figures["run_duty_pct"] == pytest.approx(100.0, abs=1e-6)
 
 
 def test_negative_load_and_settle_outside_record_fail():
@@ -166,7 +191,7 @@ def figures_of(result):
 def test_script_under_load(tmp_path):
     write(tmp_path, loaded())
     figures = figures_of(script(tmp_path))
-    assert list(figures) == ["vboot_err_pct", "ripple_mv", "idd_ua", "p_supply_mw", "efficiency_pct"]
+    assert list(figures) == ["vboot_err_pct", "ripple_mv", "idd_ua", "idd_peak_ma", "p_supply_mw", "efficiency_pct", "run_duty_pct"]
     assert figures["vboot_err_pct"] == pytest.approx((2.72 / 2.7 - 1) * 100, rel=1e-5)
     assert figures["ripple_mv"] == pytest.approx(80.0, rel=1e-5)
     assert figures["idd_ua"] == pytest.approx(500.0, rel=1e-5)
@@ -176,7 +201,7 @@ def test_script_under_load(tmp_path):
 
 def test_script_without_load(tmp_path):
     write(tmp_path, idle())
-    figures = figures_of(script(tmp_path, SIGNOFF_ILOAD="0.0", SIGNOFF_SEL="0.0", SIGNOFF_VDD="1.08"))
+    figures = figures_of(script(tmp_path, ("--settle", "0.4e-6"), SIGNOFF_ILOAD="0.0", SIGNOFF_SEL="0.0", SIGNOFF_VDD="1.08"))
     mean = (10 * 2.0 + 200 * 0.2 + 10 * 2.0 + 200 * 0.1) / 4.3
     vboot = ((2.70 + 2.66) / 2 * 2.2 + (2.70 + 2.65) / 2 * 2.1) / 4.3
     assert figures["vboot_err_pct"] == pytest.approx((vboot / 2.2 - 1) * 100, rel=1e-5)
