@@ -15,7 +15,14 @@ xtailrun tailrun IBIAS VSS VSS sg13_lv_nmos w=24u l=1u ng=12
 * switch the drains, not the sources: a source switch kicks the IBIAS gate by some 20 mV at each RUN edge
 * minimum switches: they pass at most 12 uA at under 50 mV
 xenable tail EN tailidle VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xboost tail RUN tailrun VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xboost tail BOOST tailrun VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* boost, a copy of RUN about 0.1 ns late
+* Driven from RUN itself, the boost switches took part in the decision that sets RUN, a loop through the output
+* buffers' gain with no delay, and whole-circuit runs stopped inside such decisions on "timestep too small".
+* 10 kOhm into the boost gates and a 1 um2 gate make the boost follow the decision instead.
+xboost_delay RUN BOOST VSS rhigh w=0.5u l=3.7u
+xboost_hold VSS BOOST VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 
 * input pair
 * 8u/0.5u gives 4 um2 per side for about 2.8 mV of pair offset and stays near weak inversion at 8 uA a side
@@ -40,8 +47,8 @@ xsinkenablea gatea EN sinkidlea VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xsinkenableb gateb EN sinkidleb VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xsinkruna sinkruna IBIAS VSS VSS sg13_lv_nmos w=3u l=2u ng=3
 xsinkrunb sinkrunb IBIAS VSS VSS sg13_lv_nmos w=3u l=2u ng=3
-xsinkboosta gatea RUN sinkruna VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xsinkboostb gateb RUN sinkrunb VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xsinkboosta gatea BOOST sinkruna VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xsinkboostb gateb BOOST sinkrunb VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * EN low lifts the load gates to VDD, which turns off the loads and the second stage; minimum size, as they only park
 xparkga gatea EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 xparkgb gateb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -76,7 +76,9 @@ xwpb PB VSS cparasitic c=52f
 * park signal, high while disabled
 * The ten ties pour well charge into PARK until VBOOT overtakes the wells, so its pull-down must hold it at ground.
 xpark_up PARK EN VDD VDD sg13_hv_pmos w=2u l=0.5u
-xpark_down PARK EN VSS VSS sg13_hv_nmos w=4u l=0.6u
+* 40 um: with 4 um PARK fell through the ties' threshold over some 10 ns, and whole-circuit runs stopped there on
+* "timestep too small" in four of six runs with no load; with ten times the pull-down all four passed.
+xpark_down PARK EN VSS VSS sg13_hv_nmos w=40u l=0.6u ng=8
 
 * slices, one for each ring tap
 xs0 VDD VSS PARK V1 VBOOT P0 PB0 pump_slice

@@ -15,7 +15,7 @@ SELECTOR = {"w": 2.0, "l": 0.5, "ng": 1}
 TIE = {"w": 1.0, "l": 1.0, "ng": 1}
 REST = {"w": 0.3, "l": 60.0, "ng": 1}
 PARK_UP = {"w": 2.0, "l": 0.5, "ng": 1}
-PARK_DOWN = {"w": 4.0, "l": 0.6, "ng": 1}
+PARK_DOWN = {"w": 40.0, "l": 0.6, "ng": 8}
 PRECHARGE = {"w": 4.0, "l": 0.6, "ng": 1}
 SLICES = 5
 PORTS = ["VDD", "VSS", "VBOOT", "EN"] + [f"{name}{number}" for number in range(SLICES) for name in ("P", "PB")]
@@ -401,7 +401,7 @@ def main(path):
     down, gate, source, drain = device(PARK_DOWN, "nmosHV", 4.0)
     rect(top, M1, x0 - 3.0, source[2] - 0.15, source[1], source[2] + 0.15)
     used[park].append(hop(drain, park, False))
-    enable = x0 + 3.3
+    enable = x0 + max(3.3, down.width + 1.5)
     rect(top, M1, gate[0], gate[2] - 0.15, enable + 0.2, gate[2] + 0.15)
     via(top, enable, gate[2], "Metal1", "Metal2")
     up, gate_up, source_up, drain_up = device(PARK_UP, "pmosHV", 16.0)
