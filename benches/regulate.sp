@@ -23,9 +23,10 @@ xdut vdd 0 vboot vref ibias en sel wlpump
 * start 1 % under the target, so the first burst begins at once
 .ic v(vboot)={0.99*(2.2+0.5*sel)} v(xdut.xcore.v1)={0.99*(1.6+0.4*sel)}
 
-* under load 0.3 us to settle and 1 us measured; with no load three bursts after the first at the slowest leakage
+* under load 0.3 us to settle and 1 us measured; with no load three bursts after the first at the slowest leakage,
+* which at tt and ss_cold with SEL low come some 20 us apart
 * The maximum step bounds the comparator's decisions, which a longer one can step into without a way out.
-.csparam stop={iload > 0 ? 1.3u : 45u}
+.csparam stop={iload > 0 ? 1.3u : 70u}
 .csparam maxstep={iload > 0 ? 0.2n : 0.5n}
 
 .control

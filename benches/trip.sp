@@ -11,9 +11,10 @@ renable enable en 1k
 vselect select 0 {sel*vdd}
 rselect select sel 1k
 
-* VBOOT from 2 % under to 2 % over the target and back, 54 mV/us at 2.7 V
+* VBOOT from 3 % under to 3 % over the target and back, 81 mV/us at 2.7 V
+* 2 % left a mismatch sample with its lower trip below the ramp and no figure.
 .param target={2.2+0.5*sel}
-vramp ramp 0 pwl(0 {0.98*target} 0.2u {0.98*target} 2.2u {1.02*target} 4.2u {0.98*target})
+vramp ramp 0 pwl(0 {0.97*target} 0.2u {0.97*target} 2.2u {1.03*target} 4.2u {0.97*target})
 rramp ramp vboot 100
 cload vboot 0 100p
 
