@@ -107,7 +107,7 @@ Second review
      - major
      - The pump core is drawn (``layout/pump_core.py``) and has its configuration of kind analog, ``signoff/pump_core.toml``, with the locked row core_output and the project's margin rows on the bench ``core``. The case held in part: the sign-off extraction cannot read the kit's isolation box, so neither that configuration nor the whole-circuit benches can use the extracted core; the whole-circuit benches carry Magic's extracted wire loads in the schematic instead (47 fF a top plate against the 40 fF estimate), and the mean and ripple rows stay open under pump_core_analog.
      - ``make core-without-boxes``; rows core_output, core_margin_high and core_margin_low; pending items pump_core:lvs, pump_core:pex and pump_core_analog
-     - ``make core-without-boxes`` on cb495c7: DRC, LVS and PEX pass on the core without its boxes; on the extraction of 7191abc's core without boxes, core_output and the margin rows held at the three corners, with the least margin at ss_cold, SEL high: 7.17 % (2.894 V).
+     - ``make core-without-boxes``, run by hand on the core of cb495c7, which 34bb040 keeps: DRC, LVS and PEX pass on the core without its boxes; on the extraction of the same core without boxes before its PARK pull-down was widened, core_output and the margin rows held at the three corners, with the least margin at ss_cold, SEL high: 7.17 % (2.894 V).
 
 Review of the first cut
 -----------------------
@@ -127,31 +127,31 @@ Review of the first cut
      - major
      - The pump core takes EN. While it is low, long NMOS pull the plates below their wells and a PMOS tie fed from the inverted EN holds each well near VDD; once EN rises the tie's p+ sits at 0 V and lets go when VBOOT passes the well (see the note on the pump core well lag).
      - function bench figure well_forward_mv, rows function_tt, function and well_forward
-     - Sign-off run of b1465e3: well_forward_mv 273 and 204 mV at tt (SEL low and high), so function_tt is met; 256 mV at ff_hot and 174 mV at ss_cold with SEL high. The first edges after EN reach 248 mV at ff_hot with SEL low, but the first burst after a 4 us idle reaches 321 mV there, so the rows function and well_forward stay open; ss_cold with SEL low stopped in ngspice at 1.46 us. Sign-off run of cb495c7: 273 mV at ff_hot with SEL high; wider selectors lowered the burst after an idle at ff_hot with SEL low only from 335 to 319 mV (see the note), so that case stays open.
+     - Sign-off run of b1465e3: well_forward_mv 273 and 204 mV at tt (SEL low and high), so function_tt is met; 256 mV at ff_hot and 174 mV at ss_cold with SEL high. The first edges after EN reach 248 mV at ff_hot with SEL low, but the first burst after a 4 us idle reaches 321 mV there, so the rows function and well_forward stay open; ss_cold with SEL low stopped in ngspice at 1.46 us. Sign-off run of 34bb040: 273 mV at ff_hot with SEL high; wider selectors lowered the burst after an idle at ff_hot with SEL low only from 335 to 319 mV (see the note), so that case stays open.
    * - DR-12
      - Whole-circuit runs took 5.5 to 35 minutes each and six of eighteen stopped on "timestep too small", naming slice 0's stage-1 isolation box.
      - critical
-     - Bench economy: EN rises after the operating point at 20 ns, the load steps at 5.1 us and the function run ends at 7.1 us instead of 9 us, the 200 uA regulate run settles 0.3 us and measures 1 us, the no-load run lasts 45 us instead of 50 us and counts bursts from their ends. Fewer transistors: the phase generator has 35 instead of 58 (328 PSP transistors instead of 443). Numerics at the cause: the PARK line now falls ten times faster through the well ties' threshold, and the comparator's boost follows RUN through about 0.1 ns (see the note on the whole-circuit time step).
+     - Bench economy: EN rises after the operating point at 20 ns, the load steps at 5.1 us and the function run ends at 7.1 us instead of 9 us, the 200 uA regulate run settles 0.3 us and measures 1 us, the no-load run lasts 70 us, long enough for three bursts after the first at tt and ss_cold, and counts bursts from their ends. Fewer transistors: the phase generator has 35 instead of 58 (328 PSP transistors instead of 443). Numerics at the cause: the PARK line now falls ten times faster through the well ties' threshold, and the comparator's boost follows RUN through about 0.1 ns (see the note on the whole-circuit time step).
      - README, table of run times; pending items whole_circuit_cpu_time and simulation_robustness
-     - Sign-off run of cb495c7: see the README for each run's analysis time and time points. Runs still stop inside the comparator's decisions, and no run yet meets the 5 CPU-minute budget at ss_cold; both items stay open.
+     - Sign-off run of 34bb040: see the README for each run's analysis time and time points. Runs still stop inside the comparator's decisions, and no run yet meets the 5 CPU-minute budget at ss_cold; both items stay open.
    * - DR-14
      - The divider's speed-up capacitors ignored the rhigh units' own capacitance, so the tap read 11 % low on the start-up ramp, VBOOT ran on to 3.06 V at tt and the droop row read 139 mV from a high pre-step mean.
      - major
      - Capacitors of 0.70, 1.27 and 2.50 pF, the same MIM area: the middle one balances the 2.7 V range and the middle and bottom ones in series the 2.2 V range, and the top one reads a little high at ss_cold on the slowest ramp (see the note on the divider ramp lag). The divider bench and the project rows tap_ramp and overshoot.
      - divider bench at the three corners and the crossings; rows tap_ramp, overshoot and droop
-     - Sign-off run of cb495c7: tap_ramp at least -0.09 % at the three corners, overshoot at most 2.1 % and droop at most 36 mV where the function runs finished; see the README.
+     - Sign-off run of 34bb040: tap_ramp at least -0.09 % at the three corners, overshoot at most 2.1 % and droop at most 36 mV where the function runs finished; see the README.
    * - DR-15
      - The benches fed VDD through 10 mOhm and the macro had no decoupling of its own, while the drivers draw 6 to 8 mA peaks at each edge.
      - major
      - 200 pF of thick-oxide MOS capacitance on VDD inside the macro (``circuits/supply_decap.spice``), which leaks nothing measurable at ff_hot, where thin oxide would have drawn some 75 uA; every bench feeds VDD through 1 Ohm, and the regulate bench prints the peak supply current.
      - regulate bench; rows power and standby
-     - Sign-off run of cb495c7: peak supply current 6.9 mA at tt and 200 uA with SEL high, 10.8 mA at ff_hot with SEL low; see the README.
+     - Sign-off run of 34bb040: peak supply current 6.9 mA at tt and 200 uA with SEL high, 10.8 mA at ff_hot with SEL low; see the README.
    * - DR-16
      - The pump core alone gave only 2.745 V (SEL high) and 2.310 V (SEL low) at ss_cold and 200 uA, under the about 2.79 and 2.38 V that a part with the +3-sigma offset needs to reach its upper trip.
      - major
      - Flying capacitors of 2.8 pF instead of 2.0 pF, and one slice parked in the 2.2 V range instead of two (see the note on the pump core slow-corner margin); the reservoir keeps its six units, with room for eight in the drawn core. The regulate bench prints RUN's duty, and the project rows core_margin_high and core_margin_low hold the core's output at 3.33 and 8.18 % over target.
      - pump_core and core benches; rows core_margin_high, core_margin_low and ripple at ff_hot
-     - Schematic core at ss_cold and 200 uA: 2.849 and 2.795 V; extraction of the core without its boxes: 2.894 and 2.825 V. Sign-off run of cb495c7: RUN's duty 55 % at ss_cold, 200 uA and SEL high; ripple 88.2 mV at ff_hot with SEL low.
+     - Schematic core at ss_cold and 200 uA: 2.849 and 2.795 V; extraction of the core without its boxes: 2.894 and 2.825 V. Sign-off run of 34bb040: RUN's duty 55 % at ss_cold, 200 uA and SEL high; ripple 88.2 mV at ff_hot with SEL low.
 
 Review of the repairs
 ---------------------
@@ -171,7 +171,7 @@ Review of the repairs
      - major
      - The reservoir stays at six units after the ripple at ff_hot was measured with the new strength; the drawn core leaves room for two more.
      - ripple row at ff_hot
-     - Sign-off run of cb495c7: 88.2 mV at ff_hot with SEL low against 100 mV; see the README for SEL high.
+     - Sign-off run of 34bb040: 88.2 mV at ff_hot with SEL low against 100 mV; see the README for SEL high.
    * - R-2
      - The locked row core_output is a floor that the first-cut core already passed, so it cannot show the repair of DR-16.
      - major
@@ -183,7 +183,7 @@ Review of the repairs
      - major
      - The wells rest at VDD through the PARK-fed ties while the plates are pulled below them (DR-13).
      - row well_forward
-     - First edges after EN at most 273 mV in the sign-off run of cb495c7 where the function runs finished; the first burst after an idle at ff_hot with SEL low stays open (DR-13).
+     - First edges after EN at most 273 mV in the sign-off run of 34bb040 where the function runs finished; the first burst after an idle at ff_hot with SEL low stays open (DR-13).
    * - R-4
      - A leaner phase generator alone leaves the regulate run at ss_cold at 6 to 14 CPU minutes.
      - major

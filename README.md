@@ -2,7 +2,7 @@
 
 wlpump is a hard macro that raises the 1.2 V core supply of an SG13G2 microcontroller to VBOOT, the boosted rail of its embedded gain-cell DRAM word lines. VBOOT is 2.2 V with SEL low and 2.7 V with SEL high, and it supplies up to 200 uA into a 100 pF load from a supply of 1.08 to 1.32 V between -40 and 125 C.
 
-A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with hysteresis, which compares it with the 0.8 V reference VREF. While the rail is low, the comparator output RUN starts a current-starved five-stage ring oscillator. Each ring tap drives a phase generator, and each phase generator drives one slice of a five-slice, two-stage cross-coupled pump. The taps are a tenth of a period apart, so the output receives ten small packets per period, and each phase generator freezes its slice as soon as RUN falls and resumes at its own tap's next matching level. In the 2.2 V range SEL parks two of the five slices. While EN is low the pump core holds each of its n-wells at VDD and pulls its flying-capacitor plates below them, so that the first edges after EN never forward-bias a p+ diffusion against its well.
+A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with hysteresis, which compares it with the 0.8 V reference VREF. While the rail is low, the comparator output RUN starts a current-starved five-stage ring oscillator. Each ring tap drives a phase generator, and each phase generator drives one slice of a five-slice, two-stage cross-coupled pump. The taps are a tenth of a period apart, so the output receives ten small packets per period, and each phase generator freezes its slice as soon as RUN falls and resumes at its own tap's next matching level. In the 2.2 V range SEL parks one of the five slices. While EN is low the pump core holds each of its n-wells at VDD and pulls its flying-capacitor plates below them, so that the first edges after EN start with the wells ahead of the plates. The macro carries 200 pF of thick-oxide decoupling on VDD.
 
 ```
  VREF ---------+
@@ -31,64 +31,81 @@ A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with h
 
 ## Results
 
-This is a first cut on transistors. Every figure below comes from the schematic, with the kit's junction areas and estimated wire loads, in the sign-off run `signoff run signoff/pump.toml` that `.ci/run` made on a clean clone of revision b1465e3, whose circuits, benches and sign-off options are those of this revision. A later `.ci/run` on a clean clone of 8a079f4 gave the same figures and the same counts of time points, with analysis times within 5 %. Nothing is drawn or extracted yet, and there is no model yet, so no figure comes from either. A cell that reads "stopped at" names the time at which ngspice gave up with "timestep too small" (each time on the stage-1 isolation box of slice 0); that run gave no figure. Every row that is unmet or unmeasured stands in `signoff/pending` with its reason.
+This is the second cut. Every whole-circuit figure below comes from the schematic, in the sign-off run `signoff run signoff/pump.toml` that `.ci/run` made on a clean clone of revision 34bb040 (exit 0, SIGNOFF OPEN). The pump core is drawn and passes DRC, but the sign-off extraction cannot read its isolation boxes, so the whole-circuit benches simulate its schematic with the wire loads that Magic extracted from the core without its boxes (see the drawn pump core below); no whole-circuit figure comes from the extracted core. There is no model yet. A cell that reads "stopped at" names the time at which ngspice gave up with "timestep too small"; that run gave no figure. Every row that is unmet or unmeasured stands in `signoff/pending` with its reason.
 
 | Row and figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt and function (works, SEL low / high) | min 1 | 1 / 1 | stopped at 1.46 us / 1 | 0 / 1 |
-| rating (stress_pct, SEL low / high) | max 100 % | 83.0 / 95.2 | stopped at 1.46 us / 90.0 | 84.2 / 96.9 |
-| startup (t_start_us, SEL high) | max 5 us | 3.90 | 3.43 | 3.03 |
-| droop (droop_mv, SEL high) | max 120 mV | 139 | 94.5 | 69.1 |
-| well_forward (mV, SEL low / high) | max 300 mV | 273 / 204 | stopped at 1.46 us / 174 | 321 / 256 |
-| vboot_mean at 0 uA (%, SEL low / high) | -5 to 5 % | 0.587 / stopped at 0.044 us | stopped at 37.9 us / 0.341 | 0.155 / -0.410 |
-| vboot_mean at 200 uA (%, SEL low / high) | -5 to 5 % | 0.031 / stopped at 0.035 us | stopped at 0.80 us / stopped at 0.50 us | 0.258 / 0.283 |
-| ripple at 200 uA (mV, SEL low / high) | max 100 mV (stretch 50) | 56.2 / stopped at 0.035 us | stopped at 0.80 us / stopped at 0.50 us | 68.7 / 76.2 |
-| standby (uA, SEL low / high) | max 40 uA | 11.3 / stopped at 0.044 us | stopped at 37.9 us / 11.1 | 28.0 / 45.4 |
-| power at 200 uA, SEL low (mW) | max 1.8 mW, tt | 1.04 | | |
-| efficiency at 200 uA, SEL low (%) | min 45 %, tt, stretch | 42.3 | | |
+| function_tt and function (works, SEL low / high) | min 1 | stopped at 5.73 us / stopped at 1.74 us | 1 / stopped at 2.39 us | stopped at 0.082 us / 1 |
+| rating (stress_pct, SEL low / high) | max 100 % | stopped / stopped | 77.2 / stopped | stopped / 92.4 |
+| startup (t_start_us, SEL high) | max 5 us | stopped | stopped | 0.159 |
+| droop (droop_mv, SEL high) | max 120 mV | stopped | stopped | 35.8 |
+| overshoot (vboot_peak_pct, SEL low / high) | max 5 % | stopped / stopped | 1.18 / stopped | stopped / 2.13 |
+| well_forward (mV, SEL low / high) | max 300 mV | stopped / stopped | 164 / stopped | stopped / 273 |
+| vboot_mean at 200 uA (%, SEL low / high) | -5 to 5 % | stopped at 0.42 us / 0.169 | stopped at 1.09 us / -0.230 | 0.480 / stopped at 0.65 us |
+| vboot_mean and standby with no load (SEL low / high) | -5 to 5 %, max 40 uA | stopped at 47.9 us / at 60.3 us | stopped at 49.1 us / at 16.0 us | stopped at 56.0 us / at 46.4 us |
+| ripple at 200 uA (mV, SEL low / high) | max 100 mV (stretch 50) | stopped / 62.9 | stopped / 45.2 | 88.2 / stopped |
+| RUN's duty at 200 uA (%, SEL low / high) | | stopped / 19.5 | stopped / 54.8 | 11.0 / stopped |
+| peak supply current at 200 uA (mA, SEL low / high) | | stopped / 6.95 | stopped / 3.80 | 10.8 / stopped |
+| power at 200 uA, SEL low (mW) | max 1.8 mW, tt | stopped (1.04 with SEL high) | | |
+| efficiency at 200 uA, SEL low (%) | min 45 %, tt, stretch | stopped (52.1 with SEL high) | | |
+| tap_ramp, lowest tap reading on 1 to 15 mV/ns ramps (%) | min -0.25 % | 0.056 | -0.0001 | -0.094 |
 
-![VBOOT in the function bench at tt](doc/plots/function_tt.png)
+The output-referred sigma of the comparator and divider offset, from 30 fixed-seed mismatch samples of the trip bench at tt in the same run, is 0.571 % with SEL low and 0.587 % with SEL high (limit 1.667 %).
 
-The plot, drawn by `doc/plots/function_plot.py` from the same run, shows the main remaining fault of this cut: on start-up the pump runs on past its target, to 3.06 V with SEL high and 2.53 V with SEL low, and VBOOT then decays back into its band at the 10 uA load, so the pre-step mean with SEL high is 3.5 % high and the droop after the load step reads 139 mV. Regulation after the load step holds the band. At ff_hot with SEL low the wells forward-bias by 321 mV on the first burst after the pump has idled for about 4 us after its start-up overshoot, although the first edges after EN stay at 248 mV; at ff_hot with SEL high the standby current is 45.4 uA.
+Where the runs finished, the repairs of this cut show: start-up takes 0.16 to 0.71 us and overshoots by 1.2 to 2.1 % instead of 13 to 15 %, the droop after the load step is 36 to 37 mV, and at ss_cold RUN is high 55 % of the time at 200 uA instead of 80 %. Thirteen of the eighteen whole-circuit runs stopped; the cause is traced in part (doc/failures/whole-circuit-timestep.rst) and stands in the pending list as simulation_robustness, with the rows that those runs leave unmeasured.
 
-The output-referred sigma of the comparator and divider offset, from 30 fixed-seed mismatch samples of the trip bench at tt in the same run, is 0.596 % with SEL low and 0.582 % with SEL high (limit 1.667 %).
-
-Block benches, on the schematic, from `make BENCH CORNER=...`:
+Block benches, on the schematic, from `make BENCH CORNER=...` on this revision's circuits:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| pump_core, 200 uA, pump always running, VBOOT with SEL high / low | | 2.745 / 2.310 V | |
+| pump_core, 200 uA, pump always running, VBOOT with SEL high / low | | 2.849 / 2.795 V | |
 | comparator, delay on the rising / falling tap ramp | 5.70 / 14.48 ns | 5.49 / 13.95 ns | 6.45 / 14.76 ns |
 | comparator, input hysteresis, idle current | 4.50 mV, 6.1 uA | 4.70 mV, 5.1 uA | 2.40 mV, 7.8 uA |
-| ring, frequency and worst tap spacing error | 151.3 MHz, 1.0 % | 147.3 MHz, 0.2 % | 134.3 MHz, 1.6 % |
-| phase, last edge after RUN falls, worst edge into 4.5 pF | 0.68 ns, 0.75 ns | 0.97 ns, 0.96 ns | 0.27 ns, 0.68 ns |
-| phase, leakage of five phase generators and the parked ring | 2.0 uA | 2.1 uA | 7.0 uA |
+| phase, last edge after RUN falls, worst edge into 6 pF | 0.72 ns, 0.97 ns | 0.95 ns, 1.25 ns | 0.60 ns, 0.89 ns |
+| phase, leakage of five phase generators and the parked ring | 2.0 uA | 2.1 uA | 6.9 uA |
 
-The pump_core figures are of the core as it stands, with its well ties and plate pull-downs; the other block figures are of the blocks as they stand. The rising comparator delay misses its 4 ns target at every corner.
+The rising comparator delay misses its 4 ns target at every corner. The crossings of the corners (ss hot and ff cold at both supplies, ff hot at 1.08 V, passives against transistors) are recorded in doc/crossings.rst.
 
-The whole-circuit runs take far longer than the plan's 5 CPU minutes. Each figure below is the analysis time that ngspice reported for one single-threaded run in the same sign-off run, with eight runs sharing eight cores, and the count of accepted time points:
+The whole-circuit runs, each a single-threaded ngspice with eight runs sharing eight cores in the same sign-off run; analysis time as ngspice reported it, and accepted time points:
 
 | Run | tt, SEL low / high | ss_cold, SEL low / high | ff_hot, SEL low / high |
 |---|---|---|---|
-| function, 9 us | 14.4 min, 68,303 / 16.3 min, 77,502 | 3.8 min to its stop, 12,981 / 34.9 min, 125,584 | 11.3 min, 58,735 / 11.8 min, 63,134 |
-| regulate at 200 uA, 3 us | 8.7 min, 29,718 / 8 s to its stop, 207 | 3.9 min to its stop, 12,891 / 2.7 min to its stop, 10,144 | 5.5 min, 23,941 / 6.0 min, 26,584 |
-| regulate with no load, 50 us | 11.1 min, 100,949 / 13 s to its stop, 333 | 7.9 min to its stop, 76,623 / 10.0 min, 102,072 | 10.1 min, 101,157 / 10.5 min, 101,855 |
+| function, 7.1 us | 5.8 min to its stop, 36,918 / 3.3 min to its stop, 16,299 | 12.3 min, 60,075 / 6.2 min to its stop, 26,190 | 0.5 min to its stop, 1,593 / 7.3 min, 46,627 |
+| regulate at 200 uA, 1.3 us | 0.8 min to its stop, 3,467 / 2.9 min, 12,182 | 3.2 min to its stop, 12,300 / 4.3 min, 18,056 | 1.6 min, 9,231 / 1.0 min to its stop, 5,012 |
+| regulate with no load, 70 us | 8.8 min to its stop, 96,337 / 11.4 min to its stop, 121,561 | 9.0 min to its stop, 98,640 / 3.0 min to its stop, 32,103 | 10.0 min to its stop, 112,837 / 8.1 min to its stop, 93,987 |
+
+The whole sign-off run of `signoff/pump.toml` took 17 minutes on 8 cores, and the whole of `.ci/run` about 20 minutes.
+
+### Drawn pump core
+
+`layout/pump_core.py` places the kit's PCells for the five slices, their isolation boxes, selectors, ties, flying capacitors, the PARK inverter, the precharge devices and six reservoir units, with room for two more, and wires them in a few lines of its own; `make layout` writes `build/gds/pump_core.gds`.
+
+![pump core layout](doc/plots/pump_core_layout.png)
+
+| Check, from the same `.ci/run` of 34bb040 unless stated | Result |
+|---|---|
+| area | 171,250 um2 |
+| DRC, the kit's KLayout deck (`signoff run signoff/pump_core.toml`) | 0 errors |
+| LU.b and wide-line spacing, the project's own script (`make rules`) | 0 violations; N+ at most 5.72 um from a substrate tie |
+| LVS and PEX (`signoff run signoff/pump_core.toml`) | open: signoff cannot read the kit's isolation box (tool row in `signoff/pending`) |
+| LVS and PEX without the isolation boxes (`make core-without-boxes`, run by hand on the core of cb495c7, which 34bb040 keeps) | match; extraction made |
+| core_output and the margin rows on that extraction (run by hand before 7191abc, with a 4 um PARK pull-down) | met at the three corners; least 7.17 % (2.894 V) at ss_cold with SEL high and 28.4 % (2.825 V) with SEL low |
 
 ## Set-up
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command, which must be installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and the klayout module, KLayout, and `signoff`, the project's sign-off command, which must be installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 The main job, the function bench at the typical corner in both ranges with its figures printed:
 
     make function SEL=0 && make function SEL=1
 
-Each run takes 15 to 17 minutes on one core and prints the bench's figures, among them `works = 1`, `t_start_us` and `well_forward_mv`, with the rows that they meet or miss.
+Each run takes 4 to 12 minutes on one core and prints the bench's figures, among them `works`, `t_start_us` and `well_forward_mv`, with the rows that they meet or miss; at tt in the sign-off run of 34bb040 both runs stopped on "timestep too small" (see `signoff/pending`), and a run that stops prints the ngspice error instead of figures.
 
 The tests of the measurements:
 
     python3 -m pytest -q tests
 
-`bash .ci/run` installs what it uses, runs the tests and then `signoff run` on every configuration in `signoff/`.
+`bash .ci/run` installs what it uses, runs the tests, builds the pump core layout and checks it with the project's own rule script, and then runs `signoff run` on every configuration in `signoff/` (`pump.toml` and `pump_core.toml`); it prints the open items, each configuration's checks and its last line, SIGNOFF OPEN for both at this revision, and took about 20 minutes on 8 cores on a clean clone.
 
 ## Layout of the project
 
@@ -99,4 +116,5 @@ The tests of the measurements:
 | measure | Python measurements run as the benches' post scripts |
 | tests | pytest tests of the measurements on waveforms with known answers |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | the design review table and one note for each design failure met |
+| layout | the pump core layout script, its plot and the project's LU.b and wide-line spacing script |
+| doc | the design review table, the crossings and one note for each design failure met |
