@@ -8,7 +8,7 @@ xcomparator VDD VSS VREF TAP IBIAS EN RUN NBIAS comparator
 xring VDD VSS RUN NBIAS T0 T1 T2 T3 T4 ring_osc
 
 * phase generators, slice 4 parked in the 2.2 V range
-* Parking two slices left the 2.2 V range at 2.31 V at ss_cold and 200 uA; with one parked the core gives 2.66 V.
+* Parking two slices left the 2.2 V range at 2.31 V at ss_cold and 200 uA; with one parked the core gives 2.80 V.
 xphase0 VDD VSS T0 RUN VDD P0 PB0 phase_gen
 xphase1 VDD VSS T1 RUN VDD P1 PB1 phase_gen
 xphase2 VDD VSS T2 RUN VDD P2 PB2 phase_gen
