@@ -29,8 +29,8 @@ foreach s 0 1 2 3 4
   save v(xdut.xcore.xs{$s}.a1) v(xdut.xcore.xs{$s}.b1) v(xdut.xcore.xs{$s}.n1)
   save v(xdut.xcore.xs{$s}.a2) v(xdut.xcore.xs{$s}.b2) v(xdut.xcore.xs{$s}.n2)
 end
-* A maximum step of 0.5 or 2 ns let ngspice accept a point inside the comparator's first decision after EN
-* from which it found no next one; 0.2 ns and 1 ns ran through it.
+* 0.2 ns holds each of the comparator's decisions to a few points; longer steps stopped more runs on
+* "timestep too small" (doc/failures/whole-circuit-timestep.rst).
 tran 1n 7.1u 0 0.2n
 
 let vboot = v(vboot)
