@@ -14,10 +14,11 @@ renable enable en 1k
 vselect select 0 {sel*vdd}
 rselect select sel 1k
 
-* load: 10 uA from enable, 200 uA from 5.1 us with a 10 ns edge
-* The step waits until the start-up limit of 5 us after EN has passed, so that a late start-up is seen as one.
+* load: 10 uA from enable, 200 uA from 1.5 us with a 10 ns edge
+* Start-ups took at most 0.76 us in the sign-off run of 34bb040, so the step comes before the 5 us limit to
+* shorten the run; a start-up still outside the band at the step prints no start-up time, which fails its row.
 cload vboot 0 100p
-iload vboot 0 pwl(0 0 20n 0 30n 10u 5.1u 10u 5.11u 200u)
+iload vboot 0 pwl(0 0 20n 0 30n 10u 1.5u 10u 1.51u 200u)
 
 xdut vdd 0 vboot vref ibias en sel wlpump
 
@@ -29,9 +30,9 @@ foreach s 0 1 2 3 4
   save v(xdut.xcore.xs{$s}.a1) v(xdut.xcore.xs{$s}.b1) v(xdut.xcore.xs{$s}.n1)
   save v(xdut.xcore.xs{$s}.a2) v(xdut.xcore.xs{$s}.b2) v(xdut.xcore.xs{$s}.n2)
 end
-* 0.2 ns holds each of the comparator's decisions to a few points; longer steps stopped more runs on
-* "timestep too small" (doc/failures/whole-circuit-timestep.rst).
-tran 1n 7.1u 0 0.2n
+* Steps of 0.2 ns and more across a comparator decision stopped runs on "timestep too small", and 0.1 ns
+* stopped none (doc/failures/whole-circuit-timestep.rst).
+tran 1n 2.5u 0 0.1n
 
 let vboot = v(vboot)
 let en = v(en)

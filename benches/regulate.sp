@@ -23,11 +23,13 @@ xdut vdd 0 vboot vref ibias en sel wlpump
 * start 1 % under the target, so the first burst begins at once
 .ic v(vboot)={0.99*(2.2+0.5*sel)} v(xdut.xcore.v1)={0.99*(1.6+0.4*sel)}
 
-* under load 0.3 us to settle and 1 us measured; with no load three bursts after the first at the slowest leakage,
-* which at tt and ss_cold with SEL low come some 20 us apart
-* The maximum step bounds the comparator's decisions, which a longer one can step into without a way out.
-.csparam stop={iload > 0 ? 1.3u : 70u}
-.csparam maxstep={iload > 0 ? 0.2n : 0.5n}
+* under load 0.3 us to settle and 1 us measured; with no load the last whole burst cycle within 18 us, at tt and
+* ss_cold the first after the start-up burst, which ends some 15 and 17 us after EN, and at ff_hot a later one,
+* as there a second burst follows the start-up burst within 2.5 us
+.csparam stop={iload > 0 ? 1.3u : 18u}
+* Steps of 0.2 ns and more across a comparator decision or a running ring stopped runs on "timestep too small",
+* and 0.1 ns stopped none (doc/failures/whole-circuit-timestep.rst).
+.csparam maxstep=0.1n
 
 .control
 set num_threads=1

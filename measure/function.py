@@ -3,7 +3,7 @@ import numpy as np
 from measure import bands
 from measure.waveform import MeasureError, crossings, time_mean, window
 
-AVERAGE = 1e-6
+AVERAGE = 0.5e-6
 START_LIMIT_US = 5.0
 RECOVER_LIMIT_US = 2.0
 FORWARD_LIMIT_MV = 300.0
@@ -41,8 +41,9 @@ def measure(time, vboot, en, stress, forward, vdd, target, step):
         raise MeasureError(f"step at {step:g} s does not lie between EN at {enable:g} s and the end at {time[-1]:g} s")
 
     # start-up
+    # A rail still outside the band at the step has no start-up time that this run can show, so none is printed.
     settled = settle_time(time, vboot, target, enable, step)
-    start_us = ((step if settled is None else settled) - enable) * 1e6
+    start_us = None if settled is None else (settled - enable) * 1e6
 
     # load step
     pre = time_mean(time, vboot, step - AVERAGE, step)
@@ -68,8 +69,8 @@ def measure(time, vboot, en, stress, forward, vdd, target, step):
         and recover_us <= RECOVER_LIMIT_US
         and forward_mv <= FORWARD_LIMIT_MV
     )
-    return {
-        "t_start_us": start_us,
+    figures = {} if start_us is None else {"t_start_us": start_us}
+    figures.update({
         "droop_mv": droop_mv,
         "recover_us": recover_us,
         "stress_pct": stress_pct,
@@ -78,7 +79,8 @@ def measure(time, vboot, en, stress, forward, vdd, target, step):
         "vboot_post_v": post,
         "vboot_peak_pct": peak_pct,
         "works": 1.0 if works else 0.0,
-    }
+    })
+    return figures
 
 
 def main():

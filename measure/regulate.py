@@ -17,12 +17,12 @@ def burst_ends(time, run, vdd):
     return ends
 
 
-def burst_window(time, run, vdd, settle):
-    """First to third end of a burst after settle, two whole burst cycles."""
-    ends = [end for end in burst_ends(time, run, vdd) if end >= settle]
-    if len(ends) < 3:
-        raise MeasureError(f"{len(ends)} bursts end after {settle * 1e6:g} us, fewer than the 3 that bound two cycles")
-    return ends[0], ends[2]
+def burst_window(time, run, vdd):
+    """The last whole burst cycle of the record, from the end of one burst to the end of the next."""
+    ends = burst_ends(time, run, vdd)
+    if len(ends) < 2:
+        raise MeasureError(f"{len(ends)} bursts end in the record, fewer than the 2 that bound a cycle")
+    return ends[-2], ends[-1]
 
 
 def measure(time, vboot, idd, run, vdd, target, load_current, settle):
@@ -33,7 +33,7 @@ def measure(time, vboot, idd, run, vdd, target, load_current, settle):
     if load_current > 0:
         start, stop = settle, time[-1]
     else:
-        start, stop = burst_window(time, run, vdd, settle)
+        start, stop = burst_window(time, run, vdd)
 
     mean_vboot = time_mean(time, vboot, start, stop)
     _, v = window(time, vboot, start, stop)
@@ -55,7 +55,7 @@ def measure(time, vboot, idd, run, vdd, target, load_current, settle):
 
 def main():
     parser = bands.Arguments(prog="measure.regulate")
-    parser.add_argument("--settle", type=float, required=True, help="start of the window, s: under load its start, without load the earliest end of a burst it counts")
+    parser.add_argument("--settle", type=float, required=True, help="start of the window under load, s; without load the window is the last whole burst cycle")
     settle = parser.parse_args().settle
     waves = bands.waveforms("regulate.txt", ["vboot", "idd", "run"])
     return measure(

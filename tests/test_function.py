@@ -78,14 +78,15 @@ def test_start_against_low_target():
     assert figures["t_start_us"] == pytest.approx(2.8 - ENABLE_US, abs=1e-6)
     assert figures["works"] == 1.0
     high = measure(record(SETTLED + [(9, 2.7)]), target=2.2)
-    assert high["t_start_us"] == pytest.approx(6.0 - ENABLE_US, abs=1e-6)
+    assert "t_start_us" not in high
     assert high["works"] == 0.0
 
 
 def test_rail_that_never_settles():
     rail = [(0, 1.1), (1, 1.1), (3, 2.5), (9, 2.5)]
     figures = measure(record(rail))
-    assert figures["t_start_us"] == pytest.approx(6.0 - ENABLE_US, abs=1e-6)
+    # no start-up time at all, rather than the time to the step, which would read as within the limit
+    assert "t_start_us" not in figures
     assert figures["works"] == 0.0
 
 
@@ -93,8 +94,7 @@ def test_rail_outside_at_step_fails_although_start_is_in_time():
     # in the band from 2.83 us, out of it only over the last 50 ns before the step
     rail = SETTLED + [(5.95, 2.7), (6.0, 2.5), (6.5, 2.7), (9, 2.7)]
     figures = measure(record(rail))
-    assert figures["t_start_us"] == pytest.approx(6.0 - ENABLE_US, abs=1e-6)
-    assert figures["t_start_us"] <= function.START_LIMIT_US
+    assert "t_start_us" not in figures
     assert bands.inside(figures["vboot_pre_v"], 2.7)
     assert figures["recover_us"] == pytest.approx(0.1625, abs=1e-6)
     assert figures["works"] == 0.0
@@ -112,9 +112,9 @@ def test_slow_start_fails():
 def test_late_entry_fails_on_mean_before_step():
     rail = [(0, 1.1), (1, 1.1), (3, 2.4), (5.9, 2.4), (6.0, 2.7), (9, 2.7)]
     figures = measure(record(rail))
-    # in the band from 5.9 + 0.1 * 0.165 / 0.3 us, in time, but the mean over 5 to 6 us is below it
+    # in the band from 5.9 + 0.1 * 0.165 / 0.3 us, in time, but the mean over 5.5 to 6 us is below it
     assert figures["t_start_us"] == pytest.approx(5.955 - ENABLE_US, abs=1e-6)
-    assert figures["vboot_pre_v"] == pytest.approx(2.415, abs=1e-9)
+    assert figures["vboot_pre_v"] == pytest.approx(2.43, abs=1e-9)
     assert figures["works"] == 0.0
 
 
@@ -169,7 +169,7 @@ def test_overshoot_after_step():
 
 
 def test_means_before_step_and_at_end():
-    rail = [(0, 1.1), (1, 1.1), (3, 2.6), (5, 2.6), (6, 2.8), (6.5, 2.64), (9, 2.64)]
+    rail = [(0, 1.1), (1, 1.1), (3, 2.6), (5.5, 2.6), (6, 2.8), (6.5, 2.64), (9, 2.64)]
     figures = measure(record(rail))
     assert figures["vboot_pre_v"] == pytest.approx(2.7, abs=1e-9)
     assert figures["vboot_post_v"] == pytest.approx(2.64, abs=1e-9)
@@ -182,7 +182,7 @@ def test_rail_that_does_not_recover():
     rail = SETTLED + [(8.0, 2.7), (8.5, 2.4), (9, 2.4)]
     figures = measure(record(rail))
     assert figures["recover_us"] == pytest.approx(3.0, abs=1e-6)
-    assert figures["vboot_post_v"] == pytest.approx(2.475, abs=1e-9)
+    assert figures["vboot_post_v"] == pytest.approx(2.4, abs=1e-9)
     assert figures["works"] == 0.0
 
 

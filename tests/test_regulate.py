@@ -99,36 +99,37 @@ def idle(troughs=(2.66, 2.65), falls=3):
     return sample({"vboot": rail, "idd": current, "run": run}, 6.0)
 
 
-def test_current_over_whole_bursts_without_load():
+def test_current_over_the_last_whole_cycle_without_load():
     waves = idle()
     figures = regulate.measure(waves["time"], waves["vboot"], waves["idd"], waves["run"], VDD, 2.7, 0.0, 0.4e-6)
-    # 10 uA for 2 us, 200 uA for 0.2 us, 10 uA for 2 us, 200 uA for 0.1 us
-    mean = (10 * 2.0 + 200 * 0.2 + 10 * 2.0 + 200 * 0.1) / 4.3
+    # from the end of the second burst to the end of the third: 10 uA for 2 us, then 200 uA for 0.1 us
+    mean = (10 * 2.0 + 200 * 0.1) / 2.1
     assert figures["idd_ua"] == pytest.approx(mean, rel=1e-6)
     assert figures["p_supply_mw"] == pytest.approx(1.2 * mean * 1e-3, rel=1e-6)
     assert figures["efficiency_pct"] == 0.0
-    vboot = ((2.70 + 2.66) / 2 * 2.2 + (2.70 + 2.65) / 2 * 2.1) / 4.3
-    assert figures["vboot_err_pct"] == pytest.approx((vboot / 2.7 - 1) * 100, abs=1e-6)
+    assert figures["vboot_err_pct"] == pytest.approx(((2.70 + 2.65) / 2 / 2.7 - 1) * 100, abs=1e-6)
+    assert figures["run_duty_pct"] == pytest.approx(100 * 0.1 / 2.1, abs=0.1)
+
+
+def test_first_cycle_without_load_when_only_two_bursts_end():
+    waves = idle(falls=2)
+    figures = regulate.measure(waves["time"], waves["vboot"], waves["idd"], waves["run"], VDD, 2.7, 0.0, 0.4e-6)
+    # from the end of the start-up burst to the end of the second: 10 uA for 2 us, then 200 uA for 0.2 us
+    assert figures["idd_ua"] == pytest.approx((10 * 2.0 + 200 * 0.2) / 2.2, rel=1e-6)
+    assert figures["vboot_err_pct"] == pytest.approx(((2.70 + 2.66) / 2 / 2.7 - 1) * 100, abs=1e-6)
 
 
 @pytest.mark.parametrize("troughs", [(2.66, 2.65), (2.65, 2.66)])
-def test_ripple_without_load_takes_deeper_trough(troughs):
+def test_ripple_without_load_takes_the_trough_of_its_cycle(troughs):
     waves = idle(troughs)
     figures = regulate.measure(waves["time"], waves["vboot"], waves["idd"], waves["run"], VDD, 2.7, 0.0, 0.4e-6)
-    assert figures["ripple_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert figures["ripple_mv"] == pytest.approx((2.70 - troughs[1]) * 1e3, abs=1e-6)
 
 
-@pytest.mark.parametrize("falls", [1, 2])
-def test_too_few_bursts_fail(falls):
-    waves = idle(falls=falls)
+def test_too_few_bursts_fail():
+    waves = idle(falls=1)
     with pytest.raises(MeasureError):
         regulate.measure(waves["time"], waves["vboot"], waves["idd"], waves["run"], VDD, 2.7, 0.0, 0.4e-6)
-
-
-def test_burst_ends_before_settle_are_not_counted():
-    waves = idle()
-    with pytest.raises(MeasureError):
-        regulate.measure(waves["time"], waves["vboot"], waves["idd"], waves["run"], VDD, 2.7, 0.0, 1e-6)
 
 
 def test_chatter_at_the_end_of_a_burst_is_one_end():
@@ -140,7 +141,7 @@ def test_chatter_at_the_end_of_a_burst_is_one_end():
     ends = regulate.burst_ends(waves["time"], run, VDD)
     assert ends == pytest.approx([0.5e-6, 2.7e-6, 4.8e-6], abs=2e-9)
     figures = regulate.measure(waves["time"], waves["vboot"], waves["idd"], run, VDD, 2.7, 0.0, 0.4e-6)
-    assert figures["run_duty_pct"] == pytest.approx(100 * 0.3 / 4.3, abs=0.1)
+    assert figures["run_duty_pct"] == pytest.approx(100 * 0.1 / 2.1, abs=0.1)
 
 
 def test_duty_of_run_under_load():
@@ -202,8 +203,8 @@ def test_script_under_load(tmp_path):
 def test_script_without_load(tmp_path):
     write(tmp_path, idle())
     figures = figures_of(script(tmp_path, ("--settle", "0.4e-6"), SIGNOFF_ILOAD="0.0", SIGNOFF_SEL="0.0", SIGNOFF_VDD="1.08"))
-    mean = (10 * 2.0 + 200 * 0.2 + 10 * 2.0 + 200 * 0.1) / 4.3
-    vboot = ((2.70 + 2.66) / 2 * 2.2 + (2.70 + 2.65) / 2 * 2.1) / 4.3
+    mean = (10 * 2.0 + 200 * 0.1) / 2.1
+    vboot = (2.70 + 2.65) / 2
     assert figures["vboot_err_pct"] == pytest.approx((vboot / 2.2 - 1) * 100, rel=1e-5)
     assert figures["idd_ua"] == pytest.approx(mean, rel=1e-5)
     assert figures["p_supply_mw"] == pytest.approx(1.08 * mean * 1e-3, rel=1e-5)
@@ -230,7 +231,7 @@ def garble(folder):
         ("good", ("--settle", "1e-6"), {"SIGNOFF_ILOAD": "-2e-4"}),
         ("good", (), {}),
         ("good", ("--settle", "soon"), {}),
-        ("two bursts", ("--settle", "1e-6"), {"SIGNOFF_ILOAD": "0.0"}),
+        ("one burst", ("--settle", "1e-6"), {"SIGNOFF_ILOAD": "0.0"}),
     ],
 )
 def test_script_fails_with_one_line(tmp_path, prepare, arguments, settings):
@@ -240,8 +241,8 @@ def test_script_fails_with_one_line(tmp_path, prepare, arguments, settings):
         write(tmp_path, loaded(), ("time", "vboot", "idd"))
     elif prepare == "good":
         write(tmp_path, loaded())
-    elif prepare == "two bursts":
-        write(tmp_path, idle(falls=2))
+    elif prepare == "one burst":
+        write(tmp_path, idle(falls=1))
     result = script(tmp_path, arguments, **settings)
     assert result.returncode != 0
     assert result.stdout == ""
