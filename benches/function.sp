@@ -31,7 +31,7 @@ foreach s 0 1 2 3 4
   save v(xdut.xcore.xs{$s}.a2) v(xdut.xcore.xs{$s}.b2) v(xdut.xcore.xs{$s}.n2)
 end
 * Steps of 0.2 ns and more across a comparator decision stopped runs on "timestep too small", and 0.1 ns
-* stopped none (doc/failures/whole-circuit-timestep.rst).
+* stopped one run in 36 (doc/failures/whole-circuit-timestep.rst); benches/rerun.py runs such a run again.
 tran 1n 2.5u 0 0.1n
 
 let vboot = v(vboot)

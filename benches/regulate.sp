@@ -28,7 +28,7 @@ xdut vdd 0 vboot vref ibias en sel wlpump
 * as there a second burst follows the start-up burst within 2.5 us
 .csparam stop={iload > 0 ? 1.3u : 18u}
 * Steps of 0.2 ns and more across a comparator decision or a running ring stopped runs on "timestep too small",
-* and 0.1 ns stopped none (doc/failures/whole-circuit-timestep.rst).
+* and 0.1 ns stopped one run in 36 (doc/failures/whole-circuit-timestep.rst); benches/rerun.py runs such a run again.
 .csparam maxstep=0.1n
 
 .control

@@ -35,3 +35,8 @@ The sign-off run of 34bb040 still stopped in 13 of 18 whole-circuit runs. Short 
 - ngspice keeps the first value of a key given twice on one option line. Trials that added reltol or chgtol behind the sign-off options therefore ran with the sign-off values; this note does not record which way the earlier tolerance trials were written, so the tolerance paragraph above stands only for abstol and gmin.
 - Six copies of the deck with the 10 uA load changed by 0.01 to 0.06 % stopped in four cases within 400 ns at a maximum step of 0.2 ns, also in four with vntol 1e-5, and in none at 0.1 ns. Every stop lay in a step of 0.2 ns or more taken while the ring ran or the comparator decided; 0.1 ns cost no more time in those stretches, because its steps need fewer iterations.
 - In the no-load regulate runs the stops fell at the start of a burst after an idle of 11 to 17 us taken in steps of 0.5 ns, or inside the burst once the steps had grown past 0.1 ns. A guide that drove a 1 GHz sine onto a dummy capacitor while RUN was high or the comparator's load gates lay within 0.1 V of each other did not hold the steps: once they were 0.5 ns long the sine's samples did not bring them down, and two of the five runs that ended stopped at a decision taken in steps of 0.5 ns. With the guide and a boost delay of 1 ns instead of 0.1 ns, the run at ss_cold with SEL high stopped 16 ns after EN, in a step of 177 ps just after RUN rose. The no-load run therefore takes 0.1 ns too, and lasts 18 us instead of 70 us: it measures the last whole burst cycle in the record, the first after the start-up burst at tt and ss_cold and a later one at ff_hot, where a second burst follows the start-up burst within 2.5 us.
+
+Rerun
+-----
+
+The sign-off run of 3fbcf10, with every whole-circuit run at 0.1 ns, still stopped once in eighteen runs: the function run at tt with SEL low, at 1.649 us, at a decision after the load step, taken in steps of 0.1 ns. The same deck at 0.08 ns ran through. As read in ngspice's sources, a step whose Newton iteration fails is retried at an eighth of its length from the last iterate of the failed attempt, and the PSP models, which ngspice loads through OSDI, take their bias from that iterate with no prediction of their own; this is consistent with every stop so far, in which one failed step was followed by failures down to the smallest step. The function and regulate benches therefore run through ``benches/rerun.py``, a command bench that runs the deck and, where ngspice stops on "timestep too small", runs it again with the maximum step at 0.83 and then 0.69 times its value; it keeps the log of every attempt in the run's folder and prints the number of attempts as ``attempts``.
