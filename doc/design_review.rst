@@ -99,7 +99,7 @@ Second review
    * - 1
      - At ff_hot in the 2.2 V range a selector that ties each PMOS well to the higher of its plate and the stage output conducts only once the plate is a threshold above the output, so the p+ junction can be forward-biased by about 0.5 V, and no row judged well_forward_mv.
      - major
-     - Each stage of a slice has one well shared by its two output PMOS, charged from each plate through a PMOS gated by the other plate. ``works`` is 0 when well_forward_mv exceeds 300 mV, and the project row well_forward holds it under 300 mV at every corner. The case held: with 2 um selectors the first edges from rest reached 675 mV at tt, which DR-13 mends; the first burst after an idle still reaches 321 mV at ff_hot with SEL low, and the row stands in the pending list.
+     - Each stage of a slice has one well shared by its two output PMOS, charged from each plate through a PMOS gated by the other plate. ``works`` is 0 when well_forward_mv exceeds 300 mV, and the project row well_forward holds it under 300 mV at every corner. The case held: with 2 um selectors the first edges from rest reached 675 mV at tt, which DR-13 mends; the first burst after an idle still reaches 321 mV at ff_hot with SEL low (350 mV in the sign-off run of 39e5829), and the row stands in the pending list.
      - function bench, rows function and well_forward
      - Whole circuit: row well_forward in the results table of the README. The first sign-off run gave 675 mV at tt and 497 mV at ff_hot on the first edges from rest; the sign-off run of b1465e3 gave 273 and 204 mV at tt and 321 and 256 mV at ff_hot (see the note on the pump core well lag).
    * - 2
@@ -127,31 +127,31 @@ Review of the first cut
      - major
      - The pump core takes EN. While it is low, long NMOS pull the plates below their wells and a PMOS tie fed from the inverted EN holds each well near VDD; once EN rises the tie's p+ sits at 0 V and lets go when VBOOT passes the well (see the note on the pump core well lag).
      - function bench figure well_forward_mv, rows function_tt, function and well_forward
-     - Sign-off run of b1465e3: well_forward_mv 273 and 204 mV at tt (SEL low and high), so function_tt is met; 256 mV at ff_hot and 174 mV at ss_cold with SEL high. The first edges after EN reach 248 mV at ff_hot with SEL low, but the first burst after a 4 us idle reaches 321 mV there, so the rows function and well_forward stay open; ss_cold with SEL low stopped in ngspice at 1.46 us. Sign-off run of 34bb040: 273 mV at ff_hot with SEL high; wider selectors lowered the burst after an idle at ff_hot with SEL low only from 335 to 319 mV (see the note), so that case stays open.
+     - Sign-off run of b1465e3: well_forward_mv 273 and 204 mV at tt (SEL low and high), so function_tt is met; 256 mV at ff_hot and 174 mV at ss_cold with SEL high. The first edges after EN reach 248 mV at ff_hot with SEL low, but the first burst after a 4 us idle reaches 321 mV there, so the rows function and well_forward stay open; ss_cold with SEL low stopped in ngspice at 1.46 us. Sign-off run of 34bb040: 273 mV at ff_hot with SEL high; wider selectors lowered the burst after an idle at ff_hot with SEL low only from 335 to 319 mV (see the note), so that case stays open. Sign-off run of 39e5829: 154 to 273 mV at every corner and range but ff_hot with SEL low, where the first burst after an idle reaches 350 mV; function_tt is met, and function and well_forward stay open there.
    * - DR-12
      - Whole-circuit runs took 5.5 to 35 minutes each and six of eighteen stopped on "timestep too small", naming slice 0's stage-1 isolation box.
      - critical
-     - Bench economy: EN rises after the operating point at 20 ns, the load steps at 5.1 us and the function run ends at 7.1 us instead of 9 us, the 200 uA regulate run settles 0.3 us and measures 1 us, the no-load run lasts 70 us, long enough for three bursts after the first at tt and ss_cold, and counts bursts from their ends. Fewer transistors: the phase generator has 35 instead of 58 (328 PSP transistors instead of 443). Numerics at the cause: the PARK line now falls ten times faster through the well ties' threshold, and the comparator's boost follows RUN through about 0.1 ns (see the note on the whole-circuit time step).
-     - README, table of run times; pending items whole_circuit_cpu_time and simulation_robustness
-     - Sign-off run of 34bb040: see the README for each run's analysis time and time points. Runs still stop inside the comparator's decisions, and no run yet meets the 5 CPU-minute budget at ss_cold; both items stay open.
+     - Bench economy: EN rises after the operating point at 20 ns, the load steps at 1.5 us and the function run ends at 2.5 us instead of 9 us, the 200 uA regulate run settles 0.3 us and measures 1 us, and the no-load run lasts 18 us and measures its last whole burst cycle. Fewer transistors: the phase generator has 35 instead of 58 (328 PSP transistors instead of 443). Numerics at the cause: the PARK line falls ten times faster through the well ties' threshold, the comparator's boost follows RUN through about 0.1 ns, every whole-circuit run takes steps of at most 0.1 ns, and ``benches/rerun.py`` reruns a run that ngspice still stops with a shorter maximum step (see the note on the whole-circuit time step).
+     - README, table of run times; pending item whole_circuit_cpu_time
+     - Sign-off run of 39e5829: all eighteen whole-circuit runs finish, one of them at its second attempt. The 200 uA regulate runs take 2.0 to 4.9 CPU minutes, but the function runs take 3.8 to 9.6 and the no-load runs 16.4 to 17.6, so the 5-minute budget stays open; the whole sign-off run took 27 minutes on 8 cores.
    * - DR-14
      - The divider's speed-up capacitors ignored the rhigh units' own capacitance, so the tap read 11 % low on the start-up ramp, VBOOT ran on to 3.06 V at tt and the droop row read 139 mV from a high pre-step mean.
      - major
      - Capacitors of 0.70, 1.27 and 2.50 pF, the same MIM area: the middle one balances the 2.7 V range and the middle and bottom ones in series the 2.2 V range, and the top one reads a little high at ss_cold on the slowest ramp (see the note on the divider ramp lag). The divider bench and the project rows tap_ramp and overshoot.
      - divider bench at the three corners and the crossings; rows tap_ramp, overshoot and droop
-     - Sign-off run of 34bb040: tap_ramp at least -0.09 % at the three corners, overshoot at most 2.1 % and droop at most 36 mV where the function runs finished; see the README.
+     - Sign-off run of 34bb040: tap_ramp at least -0.09 % at the three corners, overshoot at most 2.1 % and droop at most 36 mV where the function runs finished. Sign-off run of 39e5829: overshoot at most 2.3 % and droop at most 50 mV at every corner; see the README.
    * - DR-15
      - The benches fed VDD through 10 mOhm and the macro had no decoupling of its own, while the drivers draw 6 to 8 mA peaks at each edge.
      - major
      - 200 pF of thick-oxide MOS capacitance on VDD inside the macro (``circuits/supply_decap.spice``), which leaks nothing measurable at ff_hot, where thin oxide would have drawn some 75 uA; every bench feeds VDD through 1 Ohm, and the regulate bench prints the peak supply current.
      - regulate bench; rows power and standby
-     - Sign-off run of 34bb040: peak supply current 6.9 mA at tt and 200 uA with SEL high, 10.8 mA at ff_hot with SEL low; see the README.
+     - Sign-off run of 39e5829: peak supply current 3.8 to 10.8 mA at 200 uA over the corners; standby 8.9 to 18.9 uA with no load; see the README.
    * - DR-16
      - The pump core alone gave only 2.745 V (SEL high) and 2.310 V (SEL low) at ss_cold and 200 uA, under the about 2.79 and 2.38 V that a part with the +3-sigma offset needs to reach its upper trip.
      - major
      - Flying capacitors of 2.8 pF instead of 2.0 pF, and one slice parked in the 2.2 V range instead of two (see the note on the pump core slow-corner margin); the reservoir keeps its six units, with room for eight in the drawn core. The regulate bench prints RUN's duty, and the project rows core_margin_high and core_margin_low hold the core's output at 3.33 and 8.18 % over target.
      - pump_core and core benches; rows core_margin_high, core_margin_low and ripple at ff_hot
-     - Schematic core at ss_cold and 200 uA: 2.849 and 2.795 V; extraction of the core without its boxes: 2.894 and 2.825 V. Sign-off run of 34bb040: RUN's duty 55 % at ss_cold, 200 uA and SEL high; ripple 88.2 mV at ff_hot with SEL low.
+     - Schematic core at ss_cold and 200 uA: 2.849 and 2.795 V; extraction of the core without its boxes: 2.894 and 2.825 V. Sign-off run of 39e5829: RUN's duty 46 and 54 % at ss_cold and 200 uA (SEL low and high); ripple 88.1 and 91.4 mV at ff_hot.
 
 Review of the repairs
 ---------------------
@@ -171,7 +171,7 @@ Review of the repairs
      - major
      - The reservoir stays at six units after the ripple at ff_hot was measured with the new strength; the drawn core leaves room for two more.
      - ripple row at ff_hot
-     - Sign-off run of 34bb040: 88.2 mV at ff_hot with SEL low against 100 mV; see the README for SEL high.
+     - Sign-off run of 39e5829: 88.1 and 91.4 mV at ff_hot (SEL low and high) against 100 mV.
    * - R-2
      - The locked row core_output is a floor that the first-cut core already passed, so it cannot show the repair of DR-16.
      - major
@@ -183,13 +183,13 @@ Review of the repairs
      - major
      - The wells rest at VDD through the PARK-fed ties while the plates are pulled below them (DR-13).
      - row well_forward
-     - First edges after EN at most 273 mV in the sign-off run of 34bb040 where the function runs finished; the first burst after an idle at ff_hot with SEL low stays open (DR-13).
+     - First edges after EN at most 273 mV in the sign-off run of 39e5829 at every corner; the first burst after an idle at ff_hot with SEL low, 350 mV, stays open (DR-13).
    * - R-4
      - A leaner phase generator alone leaves the regulate run at ss_cold at 6 to 14 CPU minutes.
      - major
      - All three levers of DR-12.
      - README, table of run times
-     - Held: see the README and the pending item whole_circuit_cpu_time.
+     - Held: the leaner phase generator and the bench economy did not close the budget either; see the README and the pending item whole_circuit_cpu_time.
    * - R-5
      - One set of speed-up capacitors balances one range only.
      - minor

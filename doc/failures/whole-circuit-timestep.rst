@@ -39,4 +39,4 @@ The sign-off run of 34bb040 still stopped in 13 of 18 whole-circuit runs. Short 
 Rerun
 -----
 
-The sign-off run of 3fbcf10, with every whole-circuit run at 0.1 ns, still stopped once in eighteen runs: the function run at tt with SEL low, at 1.649 us, at a decision after the load step, taken in steps of 0.1 ns. The same deck at 0.08 ns ran through. As read in ngspice's sources, a step whose Newton iteration fails is retried at an eighth of its length from the last iterate of the failed attempt, and the PSP models, which ngspice loads through OSDI, take their bias from that iterate with no prediction of their own; this is consistent with every stop so far, in which one failed step was followed by failures down to the smallest step. The function and regulate benches therefore run through ``benches/rerun.py``, a command bench that runs the deck and, where ngspice stops on "timestep too small", runs it again with the maximum step at 0.83 and then 0.69 times its value; it keeps the log of every attempt in the run's folder and prints the number of attempts as ``attempts``.
+The sign-off run of 3fbcf10, with every whole-circuit run at 0.1 ns, still stopped once in eighteen runs: the function run at tt with SEL low, at 1.649 us, at a decision after the load step, taken in steps of 0.1 ns. The same deck at 0.08 ns ran through. As read in ngspice's sources, a step whose Newton iteration fails is retried at an eighth of its length from the last iterate of the failed attempt, and the PSP models, which ngspice loads through OSDI, take their bias from that iterate with no prediction of their own; this is consistent with every stop so far, in which one failed step was followed by failures down to the smallest step. The function and regulate benches therefore run through ``benches/rerun.py``, a command bench that runs the deck and, where ngspice stops on "timestep too small", runs it again with the maximum step at 0.83 and then 0.69 times its value; it keeps the log of every attempt in the run's folder (``run1.log``, ``run2.log``), prints the log of the attempt that ran through, which the sign-off reads as it reads a deck's, and prints the number of attempts as ``attempts``. Its note of a rerun does not repeat ngspice's message, which the sign-off would read in the command's output as an error of the whole run; the ``attempts`` figure and the logs show every rerun. A run whose three attempts all stop prints that message and fails.

@@ -31,30 +31,31 @@ A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with h
 
 ## Results
 
-This is the second cut. Every whole-circuit figure below comes from the schematic, in the sign-off run `signoff run signoff/pump.toml` that `.ci/run` made on a clean clone of revision 34bb040 (exit 0, SIGNOFF OPEN). The pump core is drawn and passes DRC, but the sign-off extraction cannot read its isolation boxes, so the whole-circuit benches simulate its schematic with the wire loads that Magic extracted from the core without its boxes (see the drawn pump core below); no whole-circuit figure comes from the extracted core. There is no model yet. A cell that reads "stopped at" names the time at which ngspice gave up with "timestep too small"; that run gave no figure. Every row that is unmet or unmeasured stands in `signoff/pending` with its reason.
+This is the second cut. Every whole-circuit figure below comes from the schematic, in the sign-off run `signoff run signoff/pump.toml` that `.ci/run` made on a clean clone of revision 39e5829 (exit 0, SIGNOFF OPEN). The pump core is drawn and passes DRC, but the sign-off extraction cannot read its isolation boxes, so the whole-circuit benches simulate its schematic with the wire loads that Magic extracted from the core without its boxes (see the drawn pump core below); no whole-circuit figure comes from the extracted core. There is no model yet. Every row that is unmet stands in `signoff/pending` with its reason.
 
 | Row and figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt and function (works, SEL low / high) | min 1 | stopped at 5.73 us / stopped at 1.74 us | 1 / stopped at 2.39 us | stopped at 0.082 us / 1 |
-| rating (stress_pct, SEL low / high) | max 100 % | stopped / stopped | 77.2 / stopped | stopped / 92.4 |
-| startup (t_start_us, SEL high) | max 5 us | stopped | stopped | 0.159 |
-| droop (droop_mv, SEL high) | max 120 mV | stopped | stopped | 35.8 |
-| overshoot (vboot_peak_pct, SEL low / high) | max 5 % | stopped / stopped | 1.18 / stopped | stopped / 2.13 |
-| well_forward (mV, SEL low / high) | max 300 mV | stopped / stopped | 164 / stopped | stopped / 273 |
-| vboot_mean at 200 uA (%, SEL low / high) | -5 to 5 % | stopped at 0.42 us / 0.169 | stopped at 1.09 us / -0.230 | 0.480 / stopped at 0.65 us |
-| vboot_mean and standby with no load (SEL low / high) | -5 to 5 %, max 40 uA | stopped at 47.9 us / at 60.3 us | stopped at 49.1 us / at 16.0 us | stopped at 56.0 us / at 46.4 us |
-| ripple at 200 uA (mV, SEL low / high) | max 100 mV (stretch 50) | stopped / 62.9 | stopped / 45.2 | 88.2 / stopped |
-| RUN's duty at 200 uA (%, SEL low / high) | | stopped / 19.5 | stopped / 54.8 | 11.0 / stopped |
-| peak supply current at 200 uA (mA, SEL low / high) | | stopped / 6.95 | stopped / 3.80 | 10.8 / stopped |
-| power at 200 uA, SEL low (mW) | max 1.8 mW, tt | stopped (1.04 with SEL high) | | |
-| efficiency at 200 uA, SEL low (%) | min 45 %, tt, stretch | stopped (52.1 with SEL high) | | |
+| function_tt and function (works, SEL low / high) | min 1 | 1 / 1 | 1 / 1 | 0 / 1 |
+| rating (stress_pct, SEL low / high) | max 100 % | 78.5 / 88.4 | 76.6 / 85.3 | 82.4 / 91.9 |
+| startup (t_start_us, SEL high) | max 5 us | 0.284 | 0.738 | 0.159 |
+| droop (droop_mv, SEL high) | max 120 mV | 36.2 | 30.2 | 49.7 |
+| overshoot (vboot_peak_pct, SEL low / high) | max 5 % | 1.12 / 0.56 | -0.06 / -0.36 | 2.29 / 1.71 |
+| well_forward (mV, SEL low / high) | max 300 mV | 251 / 173 | 163 / 154 | **350** / 273 |
+| vboot_mean at 200 uA (%, SEL low / high) | -5 to 5 % | 0.325 / 0.166 | -0.137 / -0.226 | 0.479 / 0.177 |
+| vboot_mean with no load (%, SEL low / high) | -5 to 5 % | 1.01 / 1.01 | 0.720 / 0.695 | 1.50 / 1.35 |
+| standby, no load (uA, SEL low / high) | max 40 uA | 10.6 / 10.6 | 8.91 / 9.03 | 18.4 / 18.9 |
+| ripple at 200 uA (mV, SEL low / high) | max 100 mV (stretch 50) | 65.9 / 62.9 | 44.4 / 45.4 | 88.1 / 91.4 |
+| RUN's duty at 200 uA (%, SEL low / high) | | 16.4 / 19.7 | 46.3 / 54.4 | 11.1 / 14.8 |
+| peak supply current at 200 uA (mA, SEL low / high) | | 7.73 / 6.93 | 4.03 / 3.77 | 10.8 / 10.2 |
+| power at 200 uA, SEL low (mW) | max 1.8 mW, tt | 0.873 | | |
+| efficiency at 200 uA, SEL low (%) | min 45 %, tt, stretch | 50.5 | | |
 | tap_ramp, lowest tap reading on 1 to 15 mV/ns ramps (%) | min -0.25 % | 0.056 | -0.0001 | -0.094 |
 
-The output-referred sigma of the comparator and divider offset, from 30 fixed-seed mismatch samples of the trip bench at tt in the same run, is 0.571 % with SEL low and 0.587 % with SEL high (limit 1.667 %).
+The output-referred sigma of the comparator and divider offset, from 30 fixed-seed mismatch samples of the trip bench at tt in the same run, is 0.571 % with SEL low and 0.587 % with SEL high (limit 1.667 %), and the goal vboot_mean_with_offset_pct reads 3.26 % (limit 5 %).
 
-Where the runs finished, the repairs of this cut show: start-up takes 0.16 to 0.71 us and overshoots by 1.2 to 2.1 % instead of 13 to 15 %, the droop after the load step is 36 to 37 mV, and at ss_cold RUN is high 55 % of the time at 200 uA instead of 80 %. Thirteen of the eighteen whole-circuit runs stopped; the cause is traced in part (doc/failures/whole-circuit-timestep.rst) and stands in the pending list as simulation_robustness, with the rows that those runs leave unmeasured.
+Every whole-circuit run now finishes at every corner: the benches take steps of at most 0.1 ns and run through `benches/rerun.py`, which reruns a deck that ngspice stops with a shorter maximum step (see doc/failures/whole-circuit-timestep.rst); in this run one of eighteen, the function run at tt with SEL low, needed a second attempt. The function row misses only at ff_hot with SEL low, where the first burst after an idle forward-biases a p+ drain against its well by 350 mV; that case stands in the pending list with three recorded attempts. The no-load figures come from the last whole burst cycle in 18 us: at tt and ss_cold that is the first cycle after the start-up burst, and at ff_hot a later one.
 
-Block benches, on the schematic, from `make BENCH CORNER=...` on this revision's circuits:
+Block benches, on the schematic, from `make BENCH CORNER=...` on the circuits of 34bb040, which this revision keeps:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -66,15 +67,15 @@ Block benches, on the schematic, from `make BENCH CORNER=...` on this revision's
 
 The rising comparator delay misses its 4 ns target at every corner. The crossings of the corners (ss hot and ff cold at both supplies, ff hot at 1.08 V, passives against transistors) are recorded in doc/crossings.rst.
 
-The whole-circuit runs, each a single-threaded ngspice with eight runs sharing eight cores in the same sign-off run; analysis time as ngspice reported it, and accepted time points:
+The whole-circuit runs of the same sign-off run, each a single-threaded ngspice with eight runs sharing eight cores; analysis time as ngspice reported it, summed over the attempts, and accepted time points of the attempt that ran through:
 
 | Run | tt, SEL low / high | ss_cold, SEL low / high | ff_hot, SEL low / high |
 |---|---|---|---|
-| function, 7.1 us | 5.8 min to its stop, 36,918 / 3.3 min to its stop, 16,299 | 12.3 min, 60,075 / 6.2 min to its stop, 26,190 | 0.5 min to its stop, 1,593 / 7.3 min, 46,627 |
-| regulate at 200 uA, 1.3 us | 0.8 min to its stop, 3,467 / 2.9 min, 12,182 | 3.2 min to its stop, 12,300 / 4.3 min, 18,056 | 1.6 min, 9,231 / 1.0 min to its stop, 5,012 |
-| regulate with no load, 70 us | 8.8 min to its stop, 96,337 / 11.4 min to its stop, 121,561 | 9.0 min to its stop, 98,640 / 3.0 min to its stop, 32,103 | 10.0 min to its stop, 112,837 / 8.1 min to its stop, 93,987 |
+| function, 2.5 us | 9.6 min over two attempts, 36,357 / 5.9 min, 34,464 | 7.9 min, 37,357 / 9.2 min, 40,969 | 3.8 min, 29,052 / 4.7 min, 30,777 |
+| regulate at 200 uA, 1.3 us | 3.0 min, 16,113 / 3.1 min, 17,484 | 4.5 min, 18,912 / 4.9 min, 21,222 | 2.0 min, 14,990 / 2.3 min, 15,849 |
+| regulate with no load, 18 us | 16.8 min, 180,194 / 16.4 min, 180,244 | 17.6 min, 180,190 / 16.9 min, 180,257 | 17.0 min, 180,243 / 17.0 min, 180,278 |
 
-The whole sign-off run of `signoff/pump.toml` took 17 minutes on 8 cores, and the whole of `.ci/run` about 20 minutes.
+The whole sign-off run of `signoff/pump.toml` took 27 minutes on 8 cores, and the whole of `.ci/run` about 28 minutes.
 
 ### Drawn pump core
 
@@ -82,12 +83,13 @@ The whole sign-off run of `signoff/pump.toml` took 17 minutes on 8 cores, and th
 
 ![pump core layout](doc/plots/pump_core_layout.png)
 
-| Check, from the same `.ci/run` of 34bb040 unless stated | Result |
+| Check, from the same `.ci/run` of 39e5829 unless stated | Result |
 |---|---|
 | area | 171,250 um2 |
 | DRC, the kit's KLayout deck (`signoff run signoff/pump_core.toml`) | 0 errors |
 | LU.b and wide-line spacing, the project's own script (`make rules`) | 0 violations; N+ at most 5.72 um from a substrate tie |
 | LVS and PEX (`signoff run signoff/pump_core.toml`) | open: signoff cannot read the kit's isolation box (tool row in `signoff/pending`) |
+| planted layout fault: the substrate tie beside the PARK inverter and the precharge devices dropped (`tests/faults/dropped_substrate_tie.patch`) | caught by the sign-off's fault check, through `make rules`, which fails on LU.b; the kit's DRC passes it |
 | LVS and PEX without the isolation boxes (`make core-without-boxes`, run by hand on the core of cb495c7, which 34bb040 keeps) | match; extraction made |
 | core_output and the margin rows on that extraction (run by hand before 7191abc, with a 4 um PARK pull-down) | met at the three corners; least 7.17 % (2.894 V) at ss_cold with SEL high and 28.4 % (2.825 V) with SEL low |
 
@@ -99,13 +101,13 @@ The main job, the function bench at the typical corner in both ranges with its f
 
     make function SEL=0 && make function SEL=1
 
-Each run takes 4 to 12 minutes on one core and prints the bench's figures, among them `works`, `t_start_us` and `well_forward_mv`, with the rows that they meet or miss; at tt in the sign-off run of 34bb040 both runs stopped on "timestep too small" (see `signoff/pending`), and a run that stops prints the ngspice error instead of figures.
+Each run prints the bench's figures, among them `attempts`, `works`, `t_start_us` and `well_forward_mv`, with the rows that they meet or miss. In the sign-off run of 39e5829 the two runs at tt took 9.6 (two attempts) and 5.9 minutes of analysis time with eight runs sharing eight cores.
 
 The tests of the measurements:
 
     python3 -m pytest -q tests
 
-`bash .ci/run` installs what it uses, runs the tests, builds the pump core layout and checks it with the project's own rule script, and then runs `signoff run` on every configuration in `signoff/` (`pump.toml` and `pump_core.toml`); it prints the open items, each configuration's checks and its last line, SIGNOFF OPEN for both at this revision, and took about 20 minutes on 8 cores on a clean clone.
+`bash .ci/run` installs what it uses, runs the tests, builds the pump core layout and checks it with the project's own rule script, and then runs `signoff run` on every configuration in `signoff/` (`pump.toml` and `pump_core.toml`); it prints the open items, each configuration's checks and its last line, SIGNOFF OPEN for both at this revision, and took about 28 minutes on 8 cores on a clean clone of 39e5829.
 
 ## Layout of the project
 
