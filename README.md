@@ -114,7 +114,7 @@ The tests of the measurements:
 | Folder | Contents |
 |---|---|
 | circuits | one hand-written SPICE subcircuit per block, and `divider.py`, which types out the regular divider string |
-| benches | plain ngspice decks, whole-circuit and per block |
+| benches | plain ngspice decks, whole-circuit and per block, and `rerun.py`, which runs the whole-circuit decks for the sign-off and reruns one that ngspice stops |
 | measure | Python measurements run as the benches' post scripts |
 | tests | pytest tests of the measurements on waveforms with known answers |
 | signoff | the configuration, the locked limits and the pending list |
