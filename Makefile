@@ -5,7 +5,7 @@ ILOAD ?= 200e-6
 SLOPE ?= 5e6
 SIM = signoff sim $(CONFIG)
 
-.PHONY: all test signoff divider function regulate trip ramp pump_core comparator ring phase blocks layout rules core-without-boxes crossings clean
+.PHONY: all test signoff divider function regulate trip ramp pump_core comparator ring phase blocks layout rules core-without-boxes crossings model records curves clean
 
 all: test signoff
 
@@ -81,6 +81,38 @@ core-without-boxes: build/gds/pump_core.gds
 # block benches at the crossings of the corners, outside CI; results in doc/crossings.rst
 crossings:
 	signoff run signoff/crossings/crossings.toml
+
+# real-number model for ngspice's d_cosim
+# vlnggen takes the first verilator_shim.cpp on ngspice's source path, which starts at the working folder, so the rule
+# puts there a copy of ngspice's shim that keeps its Verilator context: the installed one frees the context as soon as
+# it has built the model, after which $fopen frees memory twice and $fatal waits on a freed mutex.
+# vlnggen ends with status 0 even when Verilator fails, so the rule removes the old library first and checks for the
+# new one.
+NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts)
+
+model: build/model/wlpump.so
+
+build/model/wlpump.so: model/wlpump.sv
+	rm -rf build/model/wlpump.so build/model/wlpump_obj_dir build/model/src
+	mkdir -p build/model
+	cp -r $(NGSPICE_SCRIPTS)/src build/model/src
+	sed -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp{new VerilatedContext};/' \
+	    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp > build/model/src/verilator_shim.cpp
+	grep -q 'new Vlng{contextp}' build/model/src/verilator_shim.cpp
+	cp model/wlpump.sv build/model/wlpump.v
+	cd build/model && ngspice vlnggen -- --timing wlpump.v
+	test -f $@
+
+# mean VBOOT and efficiency against load current at tt, for the datasheet's curve
+CURRENTS = 0 5e-05 0.0001 0.00015 0.0002
+curves: circuits/divider.spice
+	for sel in 0 1; do for current in $(CURRENTS); do \
+	  $(SIM) regulate --corner tt --at sel=$$sel --at iload=$$current --out build/curves/sel$${sel}_iload$$current & \
+	done; done; wait
+
+# long load profiles of the model, outside CI; they rewrite doc/records.rst and doc/plots/record_refresh.png
+records: build/model/wlpump.so
+	python3 records/run.py
 
 clean:
 	rm -rf build

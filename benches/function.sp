@@ -22,6 +22,12 @@ iload vboot 0 pwl(0 0 20n 0 30n 10u 1.5u 10u 1.51u 200u)
 
 xdut vdd 0 vboot vref ibias en sel wlpump
 
+* Steps of 0.2 ns and more across a comparator decision stopped runs on "timestep too small", and 0.1 ns
+* stopped one run in 36 (doc/failures/whole-circuit-timestep.rst); benches/rerun.py runs a deck that stops
+* again with a shorter busy step. The run is busy throughout, so the busy step is its maximum step.
+.param busy_step=0.1n
+.csparam maxstep={busy_step}
+
 .control
 set num_threads=1
 save v(vboot) v(en) v(vdd) v(xdut.xcore.v1) v(xdut.xcore.park)
@@ -30,9 +36,7 @@ foreach s 0 1 2 3 4
   save v(xdut.xcore.xs{$s}.a1) v(xdut.xcore.xs{$s}.b1) v(xdut.xcore.xs{$s}.n1)
   save v(xdut.xcore.xs{$s}.a2) v(xdut.xcore.xs{$s}.b2) v(xdut.xcore.xs{$s}.n2)
 end
-* Steps of 0.2 ns and more across a comparator decision stopped runs on "timestep too small", and 0.1 ns
-* stopped one run in 36 (doc/failures/whole-circuit-timestep.rst); benches/rerun.py runs such a run again.
-tran 1n 2.5u 0 0.1n
+tran 1n 2.5u 0 $&maxstep
 
 let vboot = v(vboot)
 let en = v(en)

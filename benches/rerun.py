@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 STOPPED = "Timestep too small"
-TRAN = re.compile(r"(?m)^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)\s*$")
+BUSY = re.compile(r"(?m)^(\.param\s+busy_step\s*=\s*)(\S+)\s*$")
 
 
 class RunError(Exception):
@@ -40,28 +40,41 @@ def seconds(word):
 
 
 def with_step(text, scale):
-    """The deck with the maximum step of its tran line scaled, whether given as a number or a csparam."""
-    found = TRAN.search(text)
+    """The deck with the busy step of its time-step guard scaled."""
+    found = BUSY.search(text)
     if not found:
-        raise RunError("the deck has no tran line with a maximum step")
-    step = found.group(2)
-    if step.startswith("$&"):
-        name = step[2:]
-        line = re.search(rf"(?m)^\.csparam\s+{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-        if not line:
-            raise RunError(f"the maximum step {step} names no .csparam")
-        return text[: line.start(1)] + f"{seconds(line.group(1)) * scale:.4g}" + text[line.end(1):]
-    return text[: found.start(2)] + f"{seconds(step) * scale:.4g}" + text[found.end(2):]
+        raise RunError("the deck sets no .param busy_step for its time-step guard")
+    return text[: found.start(2)] + f"{seconds(found.group(2)) * scale:.4g}" + text[found.end(2):]
 
 
 def stopped(log):
     return STOPPED in log
 
 
+def run_attempts(text, folder, scales, stem="run"):
+    """Run the deck, and again with a shorter busy step while ngspice stops; the log and number of the run that went through."""
+    for attempt, scale in enumerate(scales, 1):
+        deck = folder / f"{stem}{attempt}.sp"
+        deck.write_text(with_step(text, scale))
+        log = folder / f"{stem}{attempt}.log"
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        written = log.read_text()
+        if not stopped(written):
+            if done.returncode != 0:
+                raise RunError(f"ngspice exited with {done.returncode}, see {log}")
+            return written, attempt
+        # The note does not repeat ngspice's message, which the sign-off reads in a command's output as an
+        # error of the whole run; the attempt that follows replaces the one that stopped, and both logs stay.
+        print(f"rerun: attempt {attempt} ended before its stop time, see {log.name}", file=sys.stderr)
+    raise RunError(f"all {len(scales)} attempts stopped on '{STOPPED}', see the {stem}*.log files")
+
+
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="rerun", description="runs a bench deck and reruns it with shorter steps where ngspice stops")
+    parser = argparse.ArgumentParser(prog="rerun", description="runs a bench deck and reruns it with a shorter busy step where ngspice stops")
     parser.add_argument("deck", type=Path)
-    parser.add_argument("--scales", default="1,0.83,0.69", help="maximum-step factors, one per attempt")
+    parser.add_argument("--scales", default="1,0.83,0.69", help="busy-step factors, one per attempt")
+    parser.add_argument("--no-load-deck", type=Path, help="the deck to run instead where SIGNOFF_ILOAD is zero")
     parser.add_argument("post", nargs=argparse.REMAINDER, help="after --, the measurement to run on the waveforms")
     options = parser.parse_args(arguments)
     post = options.post[1:] if options.post[:1] == ["--"] else options.post
@@ -73,23 +86,15 @@ def main(arguments=None):
         return 2
     try:
         scales = [float(word) for word in options.scales.split(",")]
-        text = deck_for((ROOT / options.deck).read_text(), (ROOT / options.deck), header, netlist)
-        for attempt, scale in enumerate(scales, 1):
-            deck = folder / f"run{attempt}.sp"
-            deck.write_text(with_step(text, scale))
-            log = folder / f"run{attempt}.log"
-            with open(log, "w") as output:
-                done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-            written = log.read_text()
-            if not stopped(written):
-                if done.returncode != 0:
-                    raise RunError(f"ngspice exited with {done.returncode}, see {log}")
-                break
-            # The note does not repeat ngspice's message, which the sign-off reads in a command's output as an
-            # error of the whole run; the attempt that follows replaces the one that stopped, and both logs stay.
-            print(f"rerun: attempt {attempt} ended before its stop time, see {log.name}", file=sys.stderr)
-        else:
-            raise RunError(f"all {len(scales)} attempts stopped on '{STOPPED}', see the run*.log files")
+        deck = options.deck
+        if options.no_load_deck is not None:
+            load = os.environ.get("SIGNOFF_ILOAD")
+            if load is None:
+                raise RunError("SIGNOFF_ILOAD is not set, so the deck cannot be chosen")
+            if float(load) == 0:
+                deck = options.no_load_deck
+        text = deck_for((ROOT / deck).read_text(), (ROOT / deck), header, netlist)
+        written, attempt = run_attempts(text, folder, scales)
     except (RunError, OSError, ValueError) as error:
         print(f"rerun: {error}", file=sys.stderr)
         return 1

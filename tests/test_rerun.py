@@ -12,16 +12,17 @@ import rerun  # noqa: E402
 
 DECK = """title line
 .include ../circuits/wlpump.spice
-.csparam maxstep=0.1n
+.param busy_step=0.1n
+.include step_guard.spice
 .control
-tran 1n 18u 0 $&maxstep
+tran 1n 18u 0 10n
 .endc
 .end
 """
 
-# stops on "timestep too small" until its deck's maximum step is under the given one
+# stops on "timestep too small" until its deck's busy step is under the given one
 FAKE = """#!/bin/sh
-step=$(sed -n 's/^tran 1n 2.5u 0 //p' "$2")
+step=$(sed -n 's/^[.]param busy_step=//p' "$2")
 if python3 -c "import sys; sys.exit(0 if float('$step') < {limit} else 1)"; then
   echo "No. of Data Rows : 10"
 else
@@ -41,29 +42,25 @@ def test_seconds_refuses_other_words(word):
         rerun.seconds(word)
 
 
-def test_step_scaled_in_the_tran_line():
-    deck = "title\n.control\ntran 1n 2.5u 0 0.1n\n.endc\n"
-    assert "tran 1n 2.5u 0 8.3e-11" in rerun.with_step(deck, 0.83)
-    assert "tran 1n 2.5u 0 1e-10" in rerun.with_step(deck, 1.0)
-
-
-def test_step_scaled_in_its_csparam():
+def test_busy_step_scaled():
     scaled = rerun.with_step(DECK, 0.69)
-    assert ".csparam maxstep=6.9e-11" in scaled
-    assert "tran 1n 18u 0 $&maxstep" in scaled
+    assert ".param busy_step=6.9e-11" in scaled
+    assert "tran 1n 18u 0 10n" in scaled
+    assert ".param busy_step=1e-10" in rerun.with_step(DECK, 1.0)
 
 
-def test_deck_without_a_maximum_step_fails():
+def test_deck_without_a_busy_step_fails():
     with pytest.raises(rerun.RunError):
-        rerun.with_step("title\n.control\ntran 1n 2.5u\n.endc\n", 0.83)
+        rerun.with_step("title\n.control\ntran 1n 2.5u 0 0.1n\n.endc\n", 0.83)
     with pytest.raises(rerun.RunError):
-        rerun.with_step("title\n.control\ntran 1n 2.5u 0 $&missing\n.endc\n", 0.83)
+        rerun.with_step("title\n.param busy_step={stop}\n.control\ntran 1n 2.5u\n.endc\n", 0.83)
 
 
-def test_deck_takes_header_and_cells_and_a_whole_path():
+def test_deck_takes_header_and_cells_and_whole_paths():
     text = rerun.deck_for(DECK, ROOT / "benches" / "regulate.sp", "/run/header.spice", "/run/cells.spice")
     lines = text.splitlines()
     assert lines[:4] == ["title line", ".include /run/header.spice", ".include /run/cells.spice", f".include {ROOT / 'circuits' / 'wlpump.spice'}"]
+    assert f".include {ROOT / 'benches' / 'step_guard.spice'}" in lines
 
 
 def fake_run(tmp_path, limit):
@@ -101,3 +98,33 @@ def test_every_attempt_stopped_fails(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "all 3 attempts stopped" in result.stderr
+
+
+def chosen_deck(tmp_path, load):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\nhead -n 1 \"$2\"\necho 'No. of Data Rows : 10'\n")
+    fake.chmod(0o755)
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+    if load is not None:
+        environment["SIGNOFF_ILOAD"] = load
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "rerun.py"), "--no-load-deck", "benches/regulate_idle.sp",
+                           "benches/regulate.sp"], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("load, title", [("0.0", "word-line pump regulation with no load"),
+                                         ("0.0002", "word-line pump regulation at a steady load")])
+def test_deck_chosen_by_load(tmp_path, load, title):
+    result = chosen_deck(tmp_path, load)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == title
+
+
+def test_deck_choice_without_a_load_fails(tmp_path):
+    result = chosen_deck(tmp_path, None)
+    assert result.returncode != 0
+    assert "SIGNOFF_ILOAD" in result.stderr

@@ -40,3 +40,18 @@ Rerun
 -----
 
 The sign-off run of 3fbcf10, with every whole-circuit run at 0.1 ns, still stopped once in eighteen runs: the function run at tt with SEL low, at 1.649 us, at a decision after the load step, taken in steps of 0.1 ns. The same deck at 0.08 ns ran through. As read in ngspice's sources, a step whose Newton iteration fails is retried at an eighth of its length from the last iterate of the failed attempt, and the PSP models, which ngspice loads through OSDI, take their bias from that iterate with no prediction of their own; this is consistent with every stop so far, in which one failed step was followed by failures down to the smallest step. The function and regulate benches therefore run through ``benches/rerun.py``, a command bench that runs the deck and, where ngspice stops on "timestep too small", runs it again with the maximum step at 0.83 and then 0.69 times its value; it keeps the log of every attempt in the run's folder (``run1.log``, ``run2.log``), prints the log of the attempt that ran through, which the sign-off reads as it reads a deck's, and prints the number of attempts as ``attempts``. Its note of a rerun does not repeat ngspice's message, which the sign-off would read in the command's output as an error of the whole run; the ``attempts`` figure and the logs show every rerun. A run whose three attempts all stop prints that message and fails.
+
+Time-step guard
+---------------
+
+With every step at most 0.1 ns, each no-load regulate run took about 17 minutes for its 18 us, 180,000 time points, although the pump idles for all but some 20 ns of each burst cycle. ngspice fixes its maximum step when the analysis starts, so the step has to be held short by something that acts only where it is needed. A breakpoint does that, but ngspice takes the step after a breakpoint of a PWL source or a bridge at a tenth of the gap to the next one, which costs more points than it saves. The XSPICE ``triangle`` oscillator sets a temporary breakpoint at the end of each of its periods, and its frequency follows an analog input, so ``benches/step_guard.spice`` drives one from the distance of the comparator's load gates, held at zero while RUN is high and some 30 ns after: the step stays at the busy step (0.1 ns) across decisions and bursts and grows to 10 ns once the gates are 150 mV apart.
+
+The first guard cost more than it should, for three reasons found in short runs with the guard's nodes saved. With the first repair alone the no-load runs at ss_cold and ff_hot took 2.2 and 4.2 minutes with the same figures.
+
+- The oscillator's frequency followed its input continuously, so the end of each period moved at every step and ngspice took ever shorter steps towards it; the frequency is now constant within each of five levels.
+- The oscillator sets one time point a period, not one at each of its two corners, so the busy level gave 0.2 ns; the levels are now one period per step.
+- The hold that keeps the guard busy after RUN falls charged through a current that jumped where its voltage crossed RUN; its current is now continuous. The second and third repairs were made together, so this note does not part their shares.
+
+With these repairs the no-load regulate run at ss_cold with SEL high took 76.8 s of analysis time and 8,781 time points, and the one at ff_hot with SEL high 85.5 s and 9,856 points, against 16.9 and 17.0 minutes and some 180,000 points in the sign-off run of 39e5829; the mean VBOOT, ripple and standby current agreed to the fourth digit (0.696 % and 1.347 %, 55.3 and 83.0 mV, 9.03 and 18.9 uA). These runs were made with `signoff sim` on the schematic, one run to a core.
+
+Under load the guard does not pay. In 0.15 us of the regulate deck at ss_cold, 200 uA and SEL high, the deck without the guard took 2,352 time points, and with the guard's oscillator alone, held at 100 MHz, 4,328; the hold and the distance sources alone added nothing. Only the no-load deck, ``benches/regulate_idle.sp``, therefore takes the guard, and ``benches/rerun.py`` runs it where the load is zero. The deck under load and the function deck, which is busy from EN to the end, keep the busy step as their maximum step, and ``benches/rerun.py`` scales the busy step on a rerun.

@@ -1,0 +1,123 @@
+"""Draws the datasheet's curves from a sign-off run's waveforms and the load sweep of make curves."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from measure import regulate  # noqa: E402
+from measure.waveform import MeasureError, load  # noqa: E402
+
+TARGETS = {0: 2.2, 1: 2.7}
+VDD = 1.2
+LOADS = [0.0, 5e-05, 0.0001, 0.00015, 0.0002]
+HERE = Path(__file__).resolve().parent
+
+
+def band(axes, target):
+    for level in (0.95 * target, 1.05 * target):
+        axes.axhline(level, color="grey", linewidth=0.6, linestyle="--")
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(HERE / name)
+    plt.close(figure)
+
+
+def function_record(spec, corner, sel):
+    return load(spec / "function" / f"{corner}_sel_{sel:.1f}" / "function.txt", ["vboot", "en"])
+
+
+def startup(spec, label):
+    figure, axes = plt.subplots(figsize=(6, 2.8), dpi=100)
+    for sel in (1, 0):
+        record = function_record(spec, "tt", sel)
+        shown = record["time"] < 1.4e-6
+        axes.plot(record["time"][shown] * 1e6, record["vboot"][shown], linewidth=1, label=f"SEL {'high' if sel else 'low'}")
+        band(axes, TARGETS[sel])
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VBOOT (V)")
+    axes.set_title(f"start-up from EN at 20 ns, tt, 10 uA, schematic, {label}", fontsize=9)
+    axes.legend(fontsize=8)
+    save(figure, "startup.png")
+
+
+def load_step(spec, label):
+    figure, axes = plt.subplots(figsize=(6, 2.8), dpi=100)
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        record = function_record(spec, corner, 1)
+        shown = (record["time"] > 1.3e-6) & (record["time"] < 2.5e-6)
+        axes.plot(record["time"][shown] * 1e6, record["vboot"][shown], linewidth=1, label=corner)
+    band(axes, TARGETS[1])
+    axes.axvline(1.5, color="black", linewidth=0.6)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VBOOT (V)")
+    axes.set_title(f"load step 10 to 200 uA in 10 ns at 1.5 us, SEL high, schematic, {label}", fontsize=9)
+    axes.legend(fontsize=8)
+    save(figure, "load_step.png")
+
+
+def ripple(spec, label):
+    figure, axes = plt.subplots(figsize=(6, 2.8), dpi=100)
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        record = load(spec / "regulate" / f"{corner}_iload_0.0002_sel_1.0" / "regulate.txt", ["vboot", "idd", "run"])
+        shown = (record["time"] > 0.3e-6) & (record["time"] < 1.0e-6)
+        axes.plot(record["time"][shown] * 1e6, record["vboot"][shown], linewidth=1, label=corner)
+    axes.axhline(TARGETS[1], color="grey", linewidth=0.6)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VBOOT (V)")
+    axes.set_title(f"ripple at 200 uA, SEL high, schematic, {label}", fontsize=9)
+    axes.legend(fontsize=8)
+    save(figure, "ripple.png")
+
+
+def load_curve(curves, label):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7, 2.8), dpi=100)
+    for sel in (0, 1):
+        errors, efficiencies = [], []
+        for current in LOADS:
+            folder = curves / f"sel{sel}_iload{current:g}" / "spec" / "regulate" / f"tt_iload_{current}_sel_{sel:.1f}"
+            record = load(folder / "regulate.txt", ["vboot", "idd", "run"])
+            figures = regulate.measure(record["time"], record["vboot"], record["idd"], record["run"], VDD, TARGETS[sel], current, 0.3e-6)
+            errors.append(figures["vboot_err_pct"])
+            efficiencies.append(figures["efficiency_pct"])
+        name = f"SEL {'high' if sel else 'low'}"
+        left.plot(np.array(LOADS) * 1e6, errors, marker="o", label=name)
+        right.plot(np.array(LOADS[1:]) * 1e6, efficiencies[1:], marker="o", label=name)
+    left.set_xlabel("load current (uA)")
+    left.set_ylabel("mean VBOOT error (%)")
+    right.set_xlabel("load current (uA)")
+    right.set_ylabel("efficiency (%)")
+    left.legend(fontsize=8)
+    figure.suptitle(f"tt, schematic, {label}", fontsize=9)
+    save(figure, "load_curve.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="datasheet", description=__doc__)
+    parser.add_argument("--spec", type=Path, required=True, help="the spec folder of a sign-off run of signoff/pump.toml")
+    parser.add_argument("--curves", type=Path, default=ROOT / "build" / "curves", help="the folder of make curves")
+    parser.add_argument("--label", required=True, help="the run that made the waveforms, for the titles")
+    options = parser.parse_args()
+    try:
+        startup(options.spec, options.label)
+        load_step(options.spec, options.label)
+        ripple(options.spec, options.label)
+        load_curve(options.curves, f"make curves on {options.label.split()[-1]}")
+    except (MeasureError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
