@@ -67,8 +67,8 @@ def phase_figures(folder, header, netlist, vdd):
 
 def static_figures(folder, header, netlist, sel):
     ngspice(folder, "static", bench_text("model_static", header, netlist, {"sel": sel, "target": TARGETS[sel]}))
-    record = waveform.load(folder / "static.txt", ["vboot", "tap", "iboot"])
-    return model.static_load(record["time"], record["vboot"], record["tap"], record["iboot"])
+    record = waveform.load(folder / "static.txt", ["vboot", "tap", "idivider", "icore"])
+    return model.static_load(record["time"], record["vboot"], record["tap"], record["idivider"], record["icore"])
 
 
 def pump_figures(folder, header, netlist, sel, period):

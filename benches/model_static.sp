@@ -3,22 +3,30 @@ the static load on VBOOT between bursts: divider ratio and resistance, capacitan
 vdd vdd 0 {vdd}
 vselect sel 0 {sel*vdd}
 
-* VBOOT held at its target, then ramped 0.1 V in 100 ns, so that each pF on it draws 1 uA
-vboot vboot 0 pwl(0 {target} 40n {target} 140n {target+0.1} 160n {target+0.1})
+* both sources hold VBOOT at its target, then ramp it 0.1 V in 10 ns, so that each pF on it draws 10 uA
 
+* divider alone, for its ratio and resistance
+vdivider vboot 0 pwl(0 {target} 40n {target} 50n {target+0.1} 60n {target+0.1})
 xdivider vboot 0 sel tap divider
-* the pump core enabled and frozen between bursts, each slice with P low and PB high
-xcore vdd 0 vboot vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd pump_core
+
+* divider and pump core, for the capacitance on VBOOT
+* The core is enabled and frozen as between bursts, each slice with P low and PB high. At its operating point its
+* flying capacitors' top plates sit lower than between bursts, so some of its leakage at 125 C is drawn from VBOOT
+* here; the capacitance is taken from the change of the current on a fast ramp, which leaves most of that leakage out.
+vcore vcore 0 pwl(0 {target} 40n {target} 50n {target+0.1} 60n {target+0.1})
+xdividercopy vcore 0 sel tapcopy divider
+xcore vdd 0 vcore vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd pump_core
 
 .control
 set num_threads=1
-tran 0.5n 160n 0 1n
+tran 0.1n 60n 0 0.1n
 let vboot = v(vboot)
 let tap = v(tap)
-let iboot = -i(vboot)
+let idivider = -i(vdivider)
+let icore = -i(vcore)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata static.txt vboot tap iboot
+wrdata static.txt vboot tap idivider icore
 .endc
 .end

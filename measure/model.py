@@ -4,7 +4,7 @@ from measure.waveform import MeasureError, crossings, time_mean
 
 # the static deck holds VBOOT until HOLD_END and ramps it by RAMP_STEP over RAMP
 HOLD_END = 40e-9
-RAMP = (40e-9, 140e-9)
+RAMP = (40e-9, 50e-9)
 RAMP_STEP = 0.1
 
 # the pump deck holds VBOOT at its lower level until LOW_END and at its upper one from HIGH_START
@@ -21,23 +21,22 @@ def whole_periods(start, stop, period):
     return stop - count * period, stop
 
 
-def static_load(time, vboot, tap, iboot):
-    """Divider ratio, resistance on VBOOT and capacitance on VBOOT from the static deck's record."""
+def static_load(time, vboot, tap, divider_current, core_current):
+    """Divider ratio and resistance, and the capacitance on VBOOT from the change of current on the ramp."""
     start, stop = 0.5 * HOLD_END, HOLD_END
     held = time_mean(time, vboot, start, stop)
-    drawn = time_mean(time, iboot, start, stop)
+    drawn = time_mean(time, divider_current, start, stop)
     if held <= 0 or drawn <= 0:
-        raise MeasureError(f"VBOOT {held:g} V drew {drawn:g} A at rest")
-    resistance = held / drawn
+        raise MeasureError(f"VBOOT {held:g} V drew {drawn:g} A from the divider at rest")
     ramp_start, ramp_stop = RAMP[0] + 0.5 * (RAMP[1] - RAMP[0]), RAMP[1]
     slope = RAMP_STEP / (RAMP[1] - RAMP[0])
-    charging = time_mean(time, iboot - vboot / resistance, ramp_start, ramp_stop)
+    charging = time_mean(time, core_current, ramp_start, ramp_stop) - time_mean(time, core_current, start, stop)
     capacitance = charging / slope
     if capacitance <= 0:
         raise MeasureError(f"VBOOT's capacitance reads {capacitance:g} F")
     return {
         "ratio": time_mean(time, tap, start, stop) / held,
-        "resistance": resistance,
+        "resistance": held / drawn,
         "capacitance": capacitance,
     }
 

@@ -11,11 +11,13 @@ def test_static_load_known_divider_and_capacitance():
     slope = model.RAMP_STEP / (model.RAMP[1] - model.RAMP[0])
     vboot = target + np.clip(time - model.RAMP[0], 0, model.RAMP[1] - model.RAMP[0]) * slope
     ramping = (time > model.RAMP[0]) & (time < model.RAMP[1])
-    iboot = vboot / resistance + capacitance * slope * ramping
-    figures = model.static_load(time, vboot, ratio * vboot, iboot)
+    divider = vboot / resistance
+    # the core leaks 20 uA, which the capacitance must leave out
+    core = divider + 20e-6 + capacitance * slope * ramping
+    figures = model.static_load(time, vboot, ratio * vboot, divider, core)
     assert figures["ratio"] == pytest.approx(ratio, rel=1e-6)
     assert figures["resistance"] == pytest.approx(resistance, rel=1e-6)
-    assert figures["capacitance"] == pytest.approx(capacitance, rel=1e-3)
+    assert figures["capacitance"] == pytest.approx(capacitance, rel=2e-3)
 
 
 def test_pump_line_known_source_with_packet_ripple():

@@ -95,7 +95,7 @@ The whole sign-off run of `signoff/pump.toml` took 27 minutes on 8 cores, and th
 
 ## Set-up
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and the klayout module, KLayout, and `signoff`, the project's sign-off command, which must be installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice 45 with its XSPICE code models and its `vlnggen` script, Verilator 5, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest, matplotlib and the klayout module, KLayout, and `signoff`, the project's sign-off command, which must be installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 The main job, the function bench at the typical corner in both ranges with its figures printed:
 
@@ -103,7 +103,7 @@ The main job, the function bench at the typical corner in both ranges with its f
 
 Each run prints the bench's figures, among them `attempts`, `works`, `t_start_us` and `well_forward_mv`, with the rows that they meet or miss. In the sign-off run of 39e5829 the two runs at tt took 9.6 (two attempts) and 5.9 minutes of analysis time with eight runs sharing eight cores.
 
-The tests of the measurements:
+The tests of the measurements and of the model, which build the model first:
 
     python3 -m pytest -q tests
 
@@ -114,9 +114,11 @@ The tests of the measurements:
 | Folder | Contents |
 |---|---|
 | circuits | one hand-written SPICE subcircuit per block, and `divider.py`, which types out the regular divider string |
-| benches | plain ngspice decks, whole-circuit and per block, and `rerun.py`, which runs the whole-circuit decks for the sign-off and reruns one that ngspice stops |
+| benches | plain ngspice decks, whole-circuit and per block, the time-step guard of the no-load regulate deck, `rerun.py`, which runs the whole-circuit decks for the sign-off and reruns one that ngspice stops, and `model.py`, the model bench |
+| model | the real-number SystemVerilog model and its ngspice subcircuit |
+| records | the long load-profile decks of the model and `run.py`, which runs them (`make records`) |
 | measure | Python measurements run as the benches' post scripts |
-| tests | pytest tests of the measurements on waveforms with known answers |
+| tests | pytest tests of the measurements on waveforms with known answers, of the model's equations, and the planted faults |
 | signoff | the configuration, the locked limits and the pending list |
 | layout | the pump core layout script, its plot and the project's LU.b and wide-line spacing script |
-| doc | the design review table, the crossings and one note for each design failure met |
+| doc | the datasheet and its plot script, the design review table, the crossings, the model's load-profile records and one note for each design failure met |
