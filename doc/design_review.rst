@@ -131,9 +131,9 @@ Review of the first cut
    * - DR-12
      - Whole-circuit runs took 5.5 to 35 minutes each and six of eighteen stopped on "timestep too small", naming slice 0's stage-1 isolation box.
      - critical
-     - Bench economy: EN rises after the operating point at 20 ns, the load steps at 1.5 us and the function run ends at 2.5 us instead of 9 us, the 200 uA regulate run settles 0.3 us and measures 1 us, and the no-load run lasts 18 us and measures its last whole burst cycle. Fewer transistors: the phase generator has 35 instead of 58 (328 PSP transistors instead of 443). Numerics at the cause: the PARK line falls ten times faster through the well ties' threshold, the comparator's boost follows RUN through about 0.1 ns, every whole-circuit run takes steps of at most 0.1 ns, and ``benches/rerun.py`` reruns a run that ngspice still stops with a shorter maximum step (see the note on the whole-circuit time step).
+     - Bench economy: EN rises after the operating point at 20 ns, the load steps at 1.5 us and the function run ends at 2.5 us instead of 9 us, the 200 uA regulate run settles 0.3 us and measures 1 us, and the no-load run lasts 18 us and measures its last whole burst cycle. Fewer transistors: the phase generator has 35 instead of 58 (328 PSP transistors instead of 443). Numerics at the cause: the PARK line falls ten times faster through the well ties' threshold, the comparator's boost follows RUN through about 0.1 ns, every whole-circuit run takes steps of at most 0.1 ns, and ``benches/rerun.py`` reruns a run that ngspice still stops with a shorter busy step. The no-load regulate deck carries a time-step guard, an XSPICE oscillator whose breakpoints hold the step to 0.1 ns across bursts and decisions and let it grow to 10 ns between them (see the note on the whole-circuit time step).
      - README, table of run times; pending item whole_circuit_cpu_time
-     - Sign-off run of 39e5829: all eighteen whole-circuit runs finish, one of them at its second attempt. The 200 uA regulate runs take 2.0 to 4.9 CPU minutes, but the function runs take 3.8 to 9.6 and the no-load runs 16.4 to 17.6, so the 5-minute budget stays open; the whole sign-off run took 27 minutes on 8 cores.
+     - Sign-off run of 39e5829: all eighteen whole-circuit runs finish, one of them at its second attempt. The 200 uA regulate runs take 2.0 to 4.9 CPU minutes, but the function runs take 3.8 to 9.6 and the no-load runs 16.4 to 17.6, so the 5-minute budget stays open; the whole sign-off run took 27 minutes on 8 cores. Sign-off run of 62ee061: the no-load runs take 1.1 to 1.4 CPU minutes with the guard, the 200 uA regulate runs 1.8 to 4.3 and the function runs 4.2 to 9.0, so the budget stays open for the four function runs at tt and ss_cold; the whole sign-off run took 14.5 minutes on 8 cores.
    * - DR-14
      - The divider's speed-up capacitors ignored the rhigh units' own capacitance, so the tap read 11 % low on the start-up ramp, VBOOT ran on to 3.06 V at tt and the droop row read 139 mV from a high pre-step mean.
      - major

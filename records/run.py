@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -57,7 +58,10 @@ def simulate(name, fitted):
     text = (folder / "run.log").read_text()
     if done.returncode != 0 or "rror" in text:
         raise MeasureError(f"ngspice failed on record {name}, see {folder / 'run.log'}")
-    return folder / f"{name}.raw"
+    found = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", text)
+    if not found:
+        raise MeasureError(f"record {name} reports no analysis time, see {folder / 'run.log'}")
+    return folder / f"{name}.raw", float(found.group(1))
 
 
 def figures(vectors):
@@ -95,11 +99,11 @@ def plot(vectors, path):
     plt.close(figure)
 
 
-def document(results, fitted):
+def document(results, revision):
     rows = []
     for name, values in results.items():
         rows.append(f"   * - {name}\n     - {RECORDS[name]}\n" + "".join(
-            f"     - {values[key]:.3g}\n" for key in ("mean_pct", "ripple_mv", "droop_mv", "lowest_pct", "highest_pct", "supply_ua")))
+            f"     - {values[key]:.3g}\n" for key in ("mean_pct", "ripple_mv", "droop_mv", "lowest_pct", "highest_pct", "supply_ua", "analysis_s")))
     inside = all(-5 < values["lowest_pct"] and values["highest_pct"] < 5 for values in results.values())
     verdict = ("The model holds VBOOT within the 5 % band throughout every record." if inside else
                "VBOOT leaves the 5 % band in at least one record; the lowest and highest columns show where.")
@@ -110,10 +114,10 @@ Long load profiles
 
 These records come from the real-number model, not from transistors. The model's parameters were fitted at tt
 by the model bench (``signoff sim signoff/pump.toml model --corner tt``) on the schematic blocks, in the run
-that ``make records`` made; each record runs the model in ngspice with SEL high (2.7 V), 100 pF on VBOOT and a
+that ``make records`` made on revision {revision}; each record runs the model in ngspice with SEL high (2.7 V), 100 pF on VBOOT and a
 supply fed through 1 Ohm. Every figure is taken after the first {SETTLE * 1e6:.0f} us: the mean of VBOOT against
 2.7 V, its peak-to-peak ripple, the worst droop below the mean, its lowest and highest values, and the mean
-supply current.
+supply current, and the analysis time of the single-threaded ngspice run, which takes steps of 0.1 ns.
 
 .. list-table::
    :header-rows: 1
@@ -126,6 +130,7 @@ supply current.
      - Lowest (%)
      - Highest (%)
      - Supply (uA)
+     - Analysis time (s)
 {"".join(rows)}
 The refresh record is drawn in ``doc/plots/record_refresh.png``. {verdict} The figures carry the model's limits: the pump is a source and a resistance fitted at two
 levels of VBOOT, the comparator two trip points with fixed delays, and the supply current a line in the pump's
@@ -138,20 +143,25 @@ def main():
     parser.add_argument("--fitted", type=Path, help="a model bench run folder to take the parameters from, instead of fitting")
     options = parser.parse_args()
     try:
-        fitted = options.fitted or fit()
+        fitted = (options.fitted or fit()).resolve()
         with ThreadPoolExecutor(max_workers=3) as pool:
             raws = dict(zip(RECORDS, pool.map(lambda name: simulate(name, fitted), RECORDS)))
         results = {}
-        for name, raw in raws.items():
+        for name, (raw, seconds) in raws.items():
             vectors = load_raw(raw)
             results[name] = figures(vectors)
+            results[name]["analysis_s"] = seconds
             if name == "refresh":
                 plot(vectors, ROOT / "doc" / "plots" / "record_refresh.png")
             del vectors
     except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
-    (ROOT / "doc" / "records.rst").write_text(document(results, fitted))
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    if not revision:
+        print("records: the revision is unknown", file=sys.stderr)
+        return 1
+    (ROOT / "doc" / "records.rst").write_text(document(results, revision))
     for name, values in results.items():
         print(name, " ".join(f"{key}={value:.4g}" for key, value in values.items()))
     return 0

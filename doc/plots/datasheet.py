@@ -1,5 +1,3 @@
-"""Draws the datasheet's curves from a sign-off run's waveforms and the load sweep of make curves."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -33,8 +31,17 @@ def save(figure, name):
     plt.close(figure)
 
 
+def case(folder, corner, **settings):
+    """The run folder of one case, whose name writes each setting as signoff does, with or without a decimal."""
+    for spelled in (lambda value: f"{value:g}" if value else "0", lambda value: f"{float(value)}", lambda value: f"{value}"):
+        name = "_".join([corner] + [f"{key}_{spelled(value)}" for key, value in sorted(settings.items())])
+        if (folder / name).is_dir():
+            return folder / name
+    raise MeasureError(f"no run folder for {corner} {settings} in {folder}")
+
+
 def function_record(spec, corner, sel):
-    return load(spec / "function" / f"{corner}_sel_{sel:.1f}" / "function.txt", ["vboot", "en"])
+    return load(case(spec / "function", corner, sel=sel) / "function.txt", ["vboot", "en"])
 
 
 def startup(spec, label):
@@ -61,7 +68,7 @@ def load_step(spec, label):
     axes.axvline(1.5, color="black", linewidth=0.6)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("VBOOT (V)")
-    axes.set_title(f"load step 10 to 200 uA in 10 ns at 1.5 us, SEL high, schematic, {label}", fontsize=9)
+    axes.set_title(f"load step 10 to 200 uA at 1.5 us, SEL high, schematic, {label}", fontsize=8)
     axes.legend(fontsize=8)
     save(figure, "load_step.png")
 
@@ -69,7 +76,7 @@ def load_step(spec, label):
 def ripple(spec, label):
     figure, axes = plt.subplots(figsize=(6, 2.8), dpi=100)
     for corner in ("tt", "ss_cold", "ff_hot"):
-        record = load(spec / "regulate" / f"{corner}_iload_0.0002_sel_1.0" / "regulate.txt", ["vboot", "idd", "run"])
+        record = load(case(spec / "regulate", corner, iload=0.0002, sel=1) / "regulate.txt", ["vboot", "idd", "run"])
         shown = (record["time"] > 0.3e-6) & (record["time"] < 1.0e-6)
         axes.plot(record["time"][shown] * 1e6, record["vboot"][shown], linewidth=1, label=corner)
     axes.axhline(TARGETS[1], color="grey", linewidth=0.6)
@@ -85,7 +92,7 @@ def load_curve(curves, label):
     for sel in (0, 1):
         errors, efficiencies = [], []
         for current in LOADS:
-            folder = curves / f"sel{sel}_iload{current:g}" / "spec" / "regulate" / f"tt_iload_{current}_sel_{sel:.1f}"
+            folder = case(curves / f"sel{sel}_iload{current:g}" / "spec" / "regulate", "tt", iload=current, sel=sel)
             record = load(folder / "regulate.txt", ["vboot", "idd", "run"])
             figures = regulate.measure(record["time"], record["vboot"], record["idd"], record["run"], VDD, TARGETS[sel], current, 0.3e-6)
             errors.append(figures["vboot_err_pct"])
@@ -103,7 +110,7 @@ def load_curve(curves, label):
 
 
 def main():
-    parser = argparse.ArgumentParser(prog="datasheet", description=__doc__)
+    parser = argparse.ArgumentParser(prog="datasheet", description="draws the datasheet's curves from a sign-off run and make curves")
     parser.add_argument("--spec", type=Path, required=True, help="the spec folder of a sign-off run of signoff/pump.toml")
     parser.add_argument("--curves", type=Path, default=ROOT / "build" / "curves", help="the folder of make curves")
     parser.add_argument("--label", required=True, help="the run that made the waveforms, for the titles")

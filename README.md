@@ -31,7 +31,7 @@ A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with h
 
 ## Results
 
-This is the second cut. Every whole-circuit figure below comes from the schematic, in the sign-off run `signoff run signoff/pump.toml` that `.ci/run` made on a clean clone of revision 39e5829 (exit 0, SIGNOFF OPEN). The pump core is drawn and passes DRC, but the sign-off extraction cannot read its isolation boxes, so the whole-circuit benches simulate its schematic with the wire loads that Magic extracted from the core without its boxes (see the drawn pump core below); no whole-circuit figure comes from the extracted core. There is no model yet. Every row that is unmet stands in `signoff/pending` with its reason.
+The datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical and maximum, the supply current, the curves and the model. Every whole-circuit figure below comes from the schematic, in the sign-off run `signoff run signoff/pump.toml` that `.ci/run` made on a clean clone of revision 62ee061 (exit 0, SIGNOFF OPEN). The pump core is drawn and passes DRC, but the sign-off extraction cannot read its isolation boxes, so the whole-circuit benches simulate its schematic with the wire loads that Magic extracted from the core without its boxes (see the drawn pump core below); no whole-circuit figure comes from the extracted core. Every row that is unmet stands in `signoff/pending` with its reason.
 
 | Row and figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ This is the second cut. Every whole-circuit figure below comes from the schemati
 | overshoot (vboot_peak_pct, SEL low / high) | max 5 % | 1.12 / 0.56 | -0.06 / -0.36 | 2.29 / 1.71 |
 | well_forward (mV, SEL low / high) | max 300 mV | 251 / 173 | 163 / 154 | **350** / 273 |
 | vboot_mean at 200 uA (%, SEL low / high) | -5 to 5 % | 0.325 / 0.166 | -0.137 / -0.226 | 0.479 / 0.177 |
-| vboot_mean with no load (%, SEL low / high) | -5 to 5 % | 1.01 / 1.01 | 0.720 / 0.695 | 1.50 / 1.35 |
+| vboot_mean with no load (%, SEL low / high) | -5 to 5 % | 1.01 / 1.02 | 0.720 / 0.695 | 1.50 / 1.35 |
 | standby, no load (uA, SEL low / high) | max 40 uA | 10.6 / 10.6 | 8.91 / 9.03 | 18.4 / 18.9 |
 | ripple at 200 uA (mV, SEL low / high) | max 100 mV (stretch 50) | 65.9 / 62.9 | 44.4 / 45.4 | 88.1 / 91.4 |
 | RUN's duty at 200 uA (%, SEL low / high) | | 16.4 / 19.7 | 46.3 / 54.4 | 11.1 / 14.8 |
@@ -50,10 +50,12 @@ This is the second cut. Every whole-circuit figure below comes from the schemati
 | power at 200 uA, SEL low (mW) | max 1.8 mW, tt | 0.873 | | |
 | efficiency at 200 uA, SEL low (%) | min 45 %, tt, stretch | 50.5 | | |
 | tap_ramp, lowest tap reading on 1 to 15 mV/ns ramps (%) | min -0.25 % | 0.056 | -0.0001 | -0.094 |
+| comparator_idle, comparator bench (uA) | max 8 uA | 6.1 | 5.07 | 7.81 |
+| model_agreement, model against transistors at 200 uA (mV) | max 30 mV | 5.28 | 4.51 | 8.50 |
 
-The output-referred sigma of the comparator and divider offset, from 30 fixed-seed mismatch samples of the trip bench at tt in the same run, is 0.571 % with SEL low and 0.587 % with SEL high (limit 1.667 %), and the goal vboot_mean_with_offset_pct reads 3.26 % (limit 5 %).
+The output-referred sigma of the comparator and divider offset, from 30 fixed-seed mismatch samples of the trip bench at tt in the same run, is 0.571 % with SEL low and 0.587 % with SEL high (limit 1.667 %), and the goal vboot_mean_with_offset_pct reads 3.27 % (limit 5 %).
 
-Every whole-circuit run now finishes at every corner: the benches take steps of at most 0.1 ns and run through `benches/rerun.py`, which reruns a deck that ngspice stops with a shorter maximum step (see doc/failures/whole-circuit-timestep.rst); in this run one of eighteen, the function run at tt with SEL low, needed a second attempt. The function row misses only at ff_hot with SEL low, where the first burst after an idle forward-biases a p+ drain against its well by 350 mV; that case stands in the pending list with three recorded attempts. The no-load figures come from the last whole burst cycle in 18 us: at tt and ss_cold that is the first cycle after the start-up burst, and at ff_hot a later one.
+Every whole-circuit run finishes at every corner. The function and 200 uA regulate decks take steps of at most 0.1 ns, and the no-load regulate deck carries a time-step guard that holds the step to 0.1 ns across bursts and decisions and lets it grow to 10 ns between them; all run through `benches/rerun.py`, which reruns a deck that ngspice stops with a shorter busy step (see doc/failures/whole-circuit-timestep.rst). In this run one of eighteen, the function run at tt with SEL low, needed a second attempt. The function row misses only at ff_hot with SEL low, where the first burst after an idle forward-biases a p+ drain against its well by 350 mV; that case stands in the pending list with three recorded attempts. The no-load figures come from the last whole burst cycle in 18 us: at tt and ss_cold that is the first cycle after the start-up burst, and at ff_hot a later one.
 
 Block benches, on the schematic, from `make BENCH CORNER=...` on the circuits of 34bb040, which this revision keeps:
 
@@ -71,11 +73,25 @@ The whole-circuit runs of the same sign-off run, each a single-threaded ngspice 
 
 | Run | tt, SEL low / high | ss_cold, SEL low / high | ff_hot, SEL low / high |
 |---|---|---|---|
-| function, 2.5 us | 9.6 min over two attempts, 36,357 / 5.9 min, 34,464 | 7.9 min, 37,357 / 9.2 min, 40,969 | 3.8 min, 29,052 / 4.7 min, 30,777 |
-| regulate at 200 uA, 1.3 us | 3.0 min, 16,113 / 3.1 min, 17,484 | 4.5 min, 18,912 / 4.9 min, 21,222 | 2.0 min, 14,990 / 2.3 min, 15,849 |
-| regulate with no load, 18 us | 16.8 min, 180,194 / 16.4 min, 180,244 | 17.6 min, 180,190 / 16.9 min, 180,257 | 17.0 min, 180,243 / 17.0 min, 180,278 |
+| function, 2.5 us | 9.0 min over two attempts, 36,357 / 6.1 min, 34,464 | 7.7 min, 37,357 / 9.0 min, 40,969 | 4.2 min, 29,052 / 4.8 min, 30,777 |
+| regulate at 200 uA, 1.3 us | 2.8 min, 16,113 / 3.2 min, 17,484 | 3.8 min, 18,912 / 4.3 min, 21,222 | 1.8 min, 14,990 / 2.1 min, 15,849 |
+| regulate with no load, 18 us, with the time-step guard | 1.2 min, 6,870 / 1.1 min, 6,948 | 1.2 min, 8,437 / 1.4 min, 8,781 | 1.3 min, 9,595 / 1.3 min, 9,856 |
+| model bench, its two transistor-level regulate runs at 200 uA | 2.7 / 3.0 min | 3.8 / 4.6 min | 2.2 / 2.4 min |
+| model bench, its two model runs of 20 us at 200 uA | 0.13 / 0.14 min, 213,605 / 235,507 | 0.11 / 0.11 min, 203,436 / 214,242 | 0.14 / 0.19 min, 215,914 / 216,453 |
 
-The whole sign-off run of `signoff/pump.toml` took 27 minutes on 8 cores, and the whole of `.ci/run` about 28 minutes.
+The function runs at tt and ss_cold stay over the plan's 5 CPU minutes (pending item whole_circuit_cpu_time). The whole sign-off run of `signoff/pump.toml` took 14.5 minutes on 8 cores, and the whole of `.ci/run` 16 minutes.
+
+### Real-number model
+
+`model/wlpump.sv` is a real-number SystemVerilog model of the regulated pump, compiled by Verilator (`make model`) and run inside ngspice through d_cosim as the subcircuit `wlpump_model` (`model/wlpump_model.spice`), with the same ports as `wlpump`. It exchanges VBOOT, VDD and its output currents with ngspice as 10-bit codes. The model bench (`benches/model.py`) fits its parameters at each corner to the block benches on the netlists that the sign-off passes it, and compares its mean VBOOT at 200 uA with a transistor-level regulate run in both ranges; the row model_agreement above holds the larger difference. Its equations, parameters and limits are in the datasheet, and its long load-profile records, from `make records`, in `doc/records.rst`.
+
+### Planted faults
+
+| Fault, a patch in `tests/faults/` applied to a copy | Caught by, in the same sign-off run |
+|---|---|
+| the divider's middle segment one unit short (`divider_segment_short.patch`), which moves the model's divider ratio | row tap_ramp: -0.58 to -1.27 % against -0.25 % at every corner, range and ramp |
+| the comparator's idle and running tail sinks swapped (`comparator_tails_swapped.patch`) | row comparator_idle: 12.9 to 19.6 uA against 8 uA at every corner |
+| the substrate tie beside the PARK inverter dropped from the pump core layout (`dropped_substrate_tie.patch`) | `make rules`, in `signoff/pump_core.toml`; see the drawn pump core below |
 
 ### Drawn pump core
 
@@ -101,13 +117,15 @@ The main job, the function bench at the typical corner in both ranges with its f
 
     make function SEL=0 && make function SEL=1
 
-Each run prints the bench's figures, among them `attempts`, `works`, `t_start_us` and `well_forward_mv`, with the rows that they meet or miss. In the sign-off run of 39e5829 the two runs at tt took 9.6 (two attempts) and 5.9 minutes of analysis time with eight runs sharing eight cores.
+Each run prints the bench's figures, among them `attempts`, `works`, `t_start_us` and `well_forward_mv`, with the rows that they meet or miss. In the sign-off run of 62ee061 the two runs at tt took 9.0 (two attempts) and 6.1 minutes of analysis time with eight runs sharing eight cores.
 
 The tests of the measurements and of the model, which build the model first:
 
     python3 -m pytest -q tests
 
-`bash .ci/run` installs what it uses, runs the tests, builds the pump core layout and checks it with the project's own rule script, and then runs `signoff run` on every configuration in `signoff/` (`pump.toml` and `pump_core.toml`); it prints the open items, each configuration's checks and its last line, SIGNOFF OPEN for both at this revision, and took about 28 minutes on 8 cores on a clean clone of 39e5829.
+`bash .ci/run` installs what it uses, builds the model, runs the tests, builds the pump core layout and checks it with the project's own rule script, and then runs `signoff run` on every configuration in `signoff/` (`pump.toml` and `pump_core.toml`); it prints the open items, each configuration's checks and its last line, SIGNOFF OPEN for both at this revision, and took 16 minutes on 8 cores on a clean clone of 62ee061.
+
+Outside CI, `make curves` runs the regulate bench at tt at five loads in both ranges for the datasheet's load curve, `python3 doc/plots/datasheet.py` draws the datasheet's curves from a sign-off run and those runs, and `make records` fits the model at tt and runs its long load profiles, which rewrites `doc/records.rst`.
 
 ## Layout of the project
 
