@@ -93,6 +93,8 @@ The function runs at tt and ss_cold stay over the plan's 5 CPU minutes (pending 
 | the comparator's idle and running tail sinks swapped (`comparator_tails_swapped.patch`) | row comparator_idle: 12.9 to 19.6 uA against 8 uA at every corner |
 | the substrate tie beside the PARK inverter dropped from the pump core layout (`dropped_substrate_tie.patch`) | `make rules`, in `signoff/pump_core.toml`; see the drawn pump core below |
 
+The comparator's cross-coupled loads drawn at the diodes' width was tried on a copy as a circuit fault and is not planted, because the comparator bench cannot measure such a comparator: at tt its two trip points coincide, which its measurement refuses as a comparator with no hysteresis, and at ff_hot its dc sweeps do not converge, so no row would catch the slip as a figure.
+
 ### Drawn pump core
 
 `layout/pump_core.py` places the kit's PCells for the five slices, their isolation boxes, selectors, ties, flying capacitors, the PARK inverter, the precharge devices and six reservoir units, with room for two more, and wires them in a few lines of its own; `make layout` writes `build/gds/pump_core.gds`.
