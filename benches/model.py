@@ -40,12 +40,12 @@ def bench_text(name, header, netlist, params):
     return with_params(rerun.deck_for(path.read_text(), path, header, netlist), params)
 
 
-def ngspice(folder, stem, text):
+def ngspice(folder, stem, text, environment=None):
     """Run one deck in its own folder; any error in the log fails the bench."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{stem}.sp").write_text(text)
     with open(folder / f"{stem}.log", "w") as output:
-        done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, env=environment, stdout=output, stderr=subprocess.STDOUT)
     log = (folder / f"{stem}.log").read_text()
     found = ERROR.search(log)
     if done.returncode != 0 or found:
@@ -94,8 +94,7 @@ def model_mean(folder, parameter_file, static, sel, vdd):
     library.symlink_to(ROOT / "build" / "model" / "wlpump.so")
     text = bench_text("model_regulate", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], {
         "sel": sel, "iload": LOAD, "capacitance": f"{static['capacitance']:.6g}", "divider_resistance": f"{static['resistance']:.6g}"})
-    os.environ["WLPUMP_PARAMETERS"] = str(parameter_file)
-    ngspice(folder, "model", text)
+    ngspice(folder, "model", text, dict(os.environ, WLPUMP_PARAMETERS=str(parameter_file)))
     record = waveform.load(folder / "model.txt", ["vboot", "idd", "run"])
     return model.cycle_mean(record["time"], record["vboot"], record["run"], vdd, MODEL_SETTLE)
 

@@ -58,32 +58,35 @@ def startup(spec, label):
     save(figure, "startup.png")
 
 
-def load_step(spec, label):
+def corners(records, start, stop, title, bands):
+    """VBOOT at the three corners over one window, with SEL high."""
     figure, axes = plt.subplots(figsize=(6, 2.8), dpi=100)
     for corner in ("tt", "ss_cold", "ff_hot"):
-        record = function_record(spec, corner, 1)
-        shown = (record["time"] > 1.3e-6) & (record["time"] < 2.5e-6)
+        record = records(corner)
+        shown = (record["time"] > start) & (record["time"] < stop)
         axes.plot(record["time"][shown] * 1e6, record["vboot"][shown], linewidth=1, label=corner)
-    band(axes, TARGETS[1])
-    axes.axvline(1.5, color="black", linewidth=0.6)
+    if bands:
+        band(axes, TARGETS[1])
+    else:
+        axes.axhline(TARGETS[1], color="grey", linewidth=0.6)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("VBOOT (V)")
-    axes.set_title(f"load step 10 to 200 uA at 1.5 us, SEL high, schematic, {label}", fontsize=8)
+    axes.set_title(title, fontsize=8 if bands else 9)
     axes.legend(fontsize=8)
+    return figure, axes
+
+
+def load_step(spec, label):
+    figure, axes = corners(lambda corner: function_record(spec, corner, 1), 1.3e-6, 2.5e-6,
+                           f"load step 10 to 200 uA at 1.5 us, SEL high, schematic, {label}", True)
+    axes.axvline(1.5, color="black", linewidth=0.6)
     save(figure, "load_step.png")
 
 
 def ripple(spec, label):
-    figure, axes = plt.subplots(figsize=(6, 2.8), dpi=100)
-    for corner in ("tt", "ss_cold", "ff_hot"):
-        record = load(case(spec / "regulate", corner, iload=0.0002, sel=1) / "regulate.txt", ["vboot", "idd", "run"])
-        shown = (record["time"] > 0.3e-6) & (record["time"] < 1.0e-6)
-        axes.plot(record["time"][shown] * 1e6, record["vboot"][shown], linewidth=1, label=corner)
-    axes.axhline(TARGETS[1], color="grey", linewidth=0.6)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("VBOOT (V)")
-    axes.set_title(f"ripple at 200 uA, SEL high, schematic, {label}", fontsize=9)
-    axes.legend(fontsize=8)
+    def regulated(corner):
+        return load(case(spec / "regulate", corner, iload=0.0002, sel=1) / "regulate.txt", ["vboot", "idd", "run"])
+    figure, _ = corners(regulated, 0.3e-6, 1.0e-6, f"ripple at 200 uA, SEL high, schematic, {label}", False)
     save(figure, "ripple.png")
 
 
