@@ -86,13 +86,18 @@ def transistor_mean(folder, header, netlist, sel, vdd):
     return model.cycle_mean(record["time"], record["vboot"], record["run"], vdd, SETTLE)
 
 
-def model_mean(folder, parameter_file, static, sel, vdd):
-    """Mean VBOOT of the model at 200 uA over its whole burst cycles."""
+def link_library(folder):
+    """The model library where the subcircuit looks for it, build/model/wlpump.so under the run's folder."""
     library = folder / "build" / "model" / "wlpump.so"
     library.parent.mkdir(parents=True, exist_ok=True)
     library.unlink(missing_ok=True)
     library.symlink_to(ROOT / "build" / "model" / "wlpump.so")
-    text = bench_text("model_regulate", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], {
+
+
+def model_mean(folder, header, netlist, parameter_file, static, sel, vdd):
+    """Mean VBOOT of the model at 200 uA over its whole burst cycles."""
+    link_library(folder)
+    text = bench_text("model_regulate", header, netlist, {
         "sel": sel, "iload": LOAD, "capacitance": f"{static['capacitance']:.6g}", "divider_resistance": f"{static['resistance']:.6g}"})
     ngspice(folder, "model", text, dict(os.environ, WLPUMP_PARAMETERS=str(parameter_file)))
     record = waveform.load(folder / "model.txt", ["vboot", "idd", "run"])
@@ -154,7 +159,8 @@ def main():
             write_parameters(folder / "instance.params", {
                 f"{name}_sel{sel}": figures[f"static{sel}"][key]
                 for sel in (0, 1) for name, key in (("capacitance", "capacitance"), ("divider_resistance", "resistance"))})
-            models = {sel: model_mean(folder / f"model_sel{sel}", folder / "wlpump.params", figures[f"static{sel}"], sel, vdd) for sel in (0, 1)}
+            models = {sel: model_mean(folder / f"model_sel{sel}", header, netlist, folder / "wlpump.params", figures[f"static{sel}"], sel, vdd)
+                      for sel in (0, 1)}
             means = {sel: transistors[sel].result() for sel in (0, 1)}
     except (BenchError, MeasureError, rerun.RunError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

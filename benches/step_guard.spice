@@ -5,8 +5,8 @@
 * level: a frequency that drifts with its control moves the next time point at every step, and ngspice then takes
 * ever shorter steps towards it. The including deck sets busy_step. The guard draws no current from the circuit,
 * but its oscillator roughly doubles the time points of a run that is busy throughout, so only idle runs take it.
-* The hold follows RUN up within about a nanosecond and decays over 60 ns. Its current is continuous in its
-* voltages: a current that jumps as the hold crosses RUN made the Newton iteration chatter while RUN stayed high.
+* The hold follows RUN up within about a nanosecond and decays over 60 ns. Its current is kept continuous in its
+* voltages, as the Newton iteration needs.
 bguardhold 0 guardhold i = max(v(xdut.run) - v(guardhold), 0) * 1m - v(guardhold) / 60k
 cguardhold guardhold 0 1p
 bguarddistance guarddistance 0 v = abs(v(xdut.xcomparator.gatea) - v(xdut.xcomparator.gateb)) * max(0, 1 - v(guardhold) / {vdd})

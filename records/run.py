@@ -10,7 +10,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from model import BenchError, link_library, ngspice  # noqa: E402
 from measure.raw import load_raw  # noqa: E402
 from measure.waveform import MeasureError, time_mean  # noqa: E402
 
@@ -43,22 +45,13 @@ def fit():
 
 def simulate(name, fitted):
     folder = ROOT / "build" / "records" / name
-    library = folder / "build" / "model" / "wlpump.so"
-    library.parent.mkdir(parents=True, exist_ok=True)
-    library.unlink(missing_ok=True)
-    library.symlink_to(ROOT / "build" / "model" / "wlpump.so")
+    link_library(folder)
     instance = read_pairs(fitted / "instance.params")
     lines = (ROOT / "records" / f"{name}.sp").read_text().splitlines()
     lines[1] = f".include {ROOT / 'model' / 'wlpump_model.spice'}"
     lines.insert(1, f".param capacitance={instance['capacitance_sel1']:.6g} divider_resistance={instance['divider_resistance_sel1']:.6g}")
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    environment = dict(os.environ, WLPUMP_PARAMETERS=str(fitted / "wlpump.params"))
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text()
-    if done.returncode != 0 or "rror" in text:
-        raise MeasureError(f"ngspice failed on record {name}, see {folder / 'run.log'}")
-    found = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", text)
+    log = ngspice(folder, "run", "\n".join(lines) + "\n", dict(os.environ, WLPUMP_PARAMETERS=str(fitted / "wlpump.params")))
+    found = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
     if not found:
         raise MeasureError(f"record {name} reports no analysis time, see {folder / 'run.log'}")
     return folder / f"{name}.raw", float(found.group(1))
@@ -154,7 +147,7 @@ def main():
             if name == "refresh":
                 plot(vectors, ROOT / "doc" / "plots" / "record_refresh.png")
             del vectors
-    except (MeasureError, OSError, KeyError, ValueError) as error:
+    except (BenchError, MeasureError, OSError, KeyError, ValueError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()

@@ -69,17 +69,17 @@ Block benches, on the schematic, from `make BENCH CORNER=...` on the circuits of
 
 The rising comparator delay misses its 4 ns target at every corner. The crossings of the corners (ss hot and ff cold at both supplies, ff hot at 1.08 V, passives against transistors) are recorded in doc/crossings.rst.
 
-The whole-circuit runs of the same sign-off run, each a single-threaded ngspice with eight runs sharing eight cores; analysis time as ngspice reported it, summed over the attempts, and accepted time points of the attempt that ran through:
+The whole-circuit runs of the sign-off run that `.ci/run` made on a clean clone of 21c0a5e, whose circuits and decks are those of 62ee061 and gave the same figures; each run is a single-threaded ngspice with eight runs sharing eight cores. The table gives the analysis time as ngspice reported it, summed over the attempts, and the accepted time points of the attempt that ran through:
 
 | Run | tt, SEL low / high | ss_cold, SEL low / high | ff_hot, SEL low / high |
 |---|---|---|---|
-| function, 2.5 us | 9.0 min over two attempts, 36,357 / 6.1 min, 34,464 | 7.7 min, 37,357 / 9.0 min, 40,969 | 4.2 min, 29,052 / 4.8 min, 30,777 |
-| regulate at 200 uA, 1.3 us | 2.8 min, 16,113 / 3.2 min, 17,484 | 3.8 min, 18,912 / 4.3 min, 21,222 | 1.8 min, 14,990 / 2.1 min, 15,849 |
-| regulate with no load, 18 us, with the time-step guard | 1.2 min, 6,870 / 1.1 min, 6,948 | 1.2 min, 8,437 / 1.4 min, 8,781 | 1.3 min, 9,595 / 1.3 min, 9,856 |
-| model bench, its two transistor-level regulate runs at 200 uA | 2.7 / 3.0 min | 3.8 / 4.6 min | 2.2 / 2.4 min |
-| model bench, its two model runs of 20 us at 200 uA | 0.13 / 0.14 min, 213,605 / 235,507 | 0.11 / 0.11 min, 203,436 / 214,242 | 0.14 / 0.19 min, 215,914 / 216,453 |
+| function, 2.5 us | 7.4 min over two attempts, 36,357 / 4.6 min, 34,464 | 6.2 min, 37,357 / 7.3 min, 40,969 | 2.9 min, 29,052 / 3.3 min, 30,777 |
+| regulate at 200 uA, 1.3 us | 1.9 min, 16,113 / 2.3 min, 17,484 | 3.3 min, 18,912 / 4.0 min, 21,222 | 1.7 min, 14,990 / 2.0 min, 15,849 |
+| regulate with no load, 18 us, with the time-step guard | 0.8 min, 6,870 / 0.8 min, 6,948 | 1.0 min, 8,437 / 1.0 min, 8,781 | 1.3 min, 9,595 / 1.3 min, 9,856 |
+| model bench, its two transistor-level regulate runs at 200 uA, 1.3 us | 2.9 min, 16,113 / 3.1 min, 17,484 | 3.9 min, 18,912 / 4.5 min, 21,222 | 2.4 min, 14,990 / 2.5 min, 15,849 |
+| model bench, its two model runs of 20 us at 200 uA | 0.11 min, 213,605 / 0.12 min, 235,507 | 0.11 min, 203,436 / 0.11 min, 214,242 | 0.11 min, 215,914 / 0.12 min, 216,453 |
 
-The function runs at tt and ss_cold stay over the plan's 5 CPU minutes (pending item whole_circuit_cpu_time). The whole sign-off run of `signoff/pump.toml` took 14.5 minutes on 8 cores, and the whole of `.ci/run` 16 minutes.
+The time points are the same in every run of the same deck, but the analysis times vary by up to a third between sign-off runs with the machine's load: in the run of 62ee061 the function runs took 4.2 to 9.0 minutes. The function runs at ss_cold and the one at tt with SEL low stay over the plan's 5 CPU minutes in both runs (pending item whole_circuit_cpu_time). The whole sign-off run of `signoff/pump.toml` took 12.7 minutes on 8 cores, and the whole of `.ci/run` about 16 minutes.
 
 ### Real-number model
 
@@ -119,13 +119,13 @@ The main job, the function bench at the typical corner in both ranges with its f
 
     make function SEL=0 && make function SEL=1
 
-Each run prints the bench's figures, among them `attempts`, `works`, `t_start_us` and `well_forward_mv`, with the rows that they meet or miss. In the sign-off run of 62ee061 the two runs at tt took 9.0 (two attempts) and 6.1 minutes of analysis time with eight runs sharing eight cores.
+Each run prints the bench's figures, among them `attempts`, `works`, `t_start_us` and `well_forward_mv`, with the rows that they meet or miss. In the sign-off run of 21c0a5e the two runs at tt took 7.4 (two attempts) and 4.6 minutes of analysis time with eight runs sharing eight cores, and 9.0 and 6.1 minutes in that of 62ee061.
 
 The tests of the measurements and of the model, which build the model first:
 
     python3 -m pytest -q tests
 
-`bash .ci/run` installs what it uses, builds the model, runs the tests, builds the pump core layout and checks it with the project's own rule script, and then runs `signoff run` on every configuration in `signoff/` (`pump.toml` and `pump_core.toml`); it prints the open items, each configuration's checks and its last line, SIGNOFF OPEN for both at this revision, and took 16 minutes on 8 cores on a clean clone of 62ee061.
+`bash .ci/run` installs what it uses, builds the model, runs the tests, builds the pump core layout and checks it with the project's own rule script, and then runs `signoff run` on every configuration in `signoff/` (`pump.toml` and `pump_core.toml`); it prints the open items, each configuration's checks and its last line, SIGNOFF OPEN for both at this revision, and took about 16 minutes on 8 cores on clean clones of 62ee061 and 21c0a5e.
 
 Outside CI, `make curves` runs the regulate bench at tt at five loads in both ranges for the datasheet's load curve, `python3 doc/plots/datasheet.py` draws the datasheet's curves from a sign-off run and those runs, and `make records` fits the model at tt and runs its long load profiles, which rewrites `doc/records.rst`.
 
