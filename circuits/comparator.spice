@@ -9,14 +9,13 @@ xrfilter IBIAS NBIAS VSS rhigh w=0.5u l=20u
 xcfilter NBIAS VSS cap_cmim w=10u l=10u
 
 * tail
-* four units idle, thirty-six more while RUN is high: the stop decision on a rising tap then takes
-* 4.4 to 4.8 ns, against 5.5 to 6.5 ns with twelve, and the ripple at ff_hot falls by about 20 mV
+* four units idle, twelve more while RUN is high
 xtailidle tailidle IBIAS VSS VSS sg13_lv_nmos w=8u l=1u ng=4
-xtailrun tailrun IBIAS VSS VSS sg13_lv_nmos w=72u l=1u ng=36
+xtailrun tailrun IBIAS VSS VSS sg13_lv_nmos w=24u l=1u ng=12
 * switch the drains, not the sources: a source switch kicks the IBIAS gate by some 20 mV at each RUN edge
-* each switch drops about 10 mV at tt: the minimum enable switch at 4 uA, the 6 um boost switch at 36 uA
+* minimum switches: they pass at most 12 uA at under 50 mV
 xenable tail EN tailidle VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xboost tail BOOST tailrun VSS sg13_lv_nmos w=6u l=0.13u ng=1
+xboost tail BOOST tailrun VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * boost, a copy of RUN about 0.1 ns late
 * Driven from RUN itself, the boost switches took part in the decision that sets RUN, a loop through the output
@@ -39,15 +38,15 @@ xcascodeb latchb VDD drainb VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * 4u/0.5u: a narrower follower shifts further and leaves the loads too little drain-source voltage when hot
 xfollowa VDD latcha gatea VSS sg13_lv_nmos w=4u l=0.5u ng=1
 xfollowb VDD latchb gateb VSS sg13_lv_nmos w=4u l=0.5u ng=1
-* quarter-unit sinks, 1u/2u, idle and nine more quarters while RUN is high, so the shift tracks the load current
-* short sinks keep the gate area on the IBIAS node small, so it settles to 1 mV within about 140 ns of a RUN edge at tt
+* quarter-unit sinks, 1u/2u, idle and three more quarters while RUN is high, so the shift tracks the load current
+* short sinks keep the gate area on the IBIAS node small, so it settles to 1 mV within about 100 ns of a RUN edge
 xsinkidlea sinkidlea IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 xsinkidleb sinkidleb IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 * minimum switches in series with the sinks
 xsinkenablea gatea EN sinkidlea VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xsinkenableb gateb EN sinkidleb VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xsinkruna sinkruna IBIAS VSS VSS sg13_lv_nmos w=9u l=2u ng=9
-xsinkrunb sinkrunb IBIAS VSS VSS sg13_lv_nmos w=9u l=2u ng=9
+xsinkruna sinkruna IBIAS VSS VSS sg13_lv_nmos w=3u l=2u ng=3
+xsinkrunb sinkrunb IBIAS VSS VSS sg13_lv_nmos w=3u l=2u ng=3
 xsinkboosta gatea BOOST sinkruna VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xsinkboostb gateb BOOST sinkrunb VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * EN low lifts the load gates to VDD, which turns off the loads and the second stage; minimum size, as they only park
