@@ -52,7 +52,7 @@ corners                             tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the schematic, with the wire loads that Magic extracted from the drawn pump core, in the sign-off run ``signoff run signoff/pump.toml`` of revision 62ee061. Minimum and maximum are taken over the three corners and, where the row names no range, both ranges; typical is tt. No figure comes from the extracted layout (see Open items).
+Every figure in this table comes from the schematic, with the wire loads that Magic extracted from the drawn pump core, in the sign-off run ``signoff run signoff/pump.toml`` of revision 62ee061; the sign-off run of 5178682, whose circuits are the same, gave the same figures. Minimum and maximum are taken over the three corners and, where the row names no range, both ranges; typical is tt. No figure comes from the extracted layout (see Open items).
 
 ==================================================== ============== ====== ===== ===== =======================
 Row and conditions                                   Limit          Min    Typ   Max   Where min and max are
@@ -173,6 +173,6 @@ These rows are unmet or not judged as the specification asks, and stand in ``sig
 
 - well_forward and function: 350 mV of forward bias at ff_hot with SEL low against 300 mV, with three recorded attempts.
 - The mean and ripple rows are judged on the schematic with the extracted wire loads, not on the extracted pump core, because the sign-off extraction cannot read the kit's isolation boxes. On the extraction of the core without its boxes the core rows are met at the three corners.
-- ripple_stretch: 91.4 mV at ff_hot, 200 uA and SEL high against 50 mV.
+- ripple_stretch: 91.4 mV at ff_hot, 200 uA and SEL high against 50 mV, with three recorded attempts (two faster comparators and a doubled reservoir, none kept).
 - The plan's 5 CPU minutes per whole-circuit run is met by the regulate runs and the function runs at ff_hot, not by the function runs at tt and ss_cold (4.2 to 9.0 minutes over the corners).
-- The comparator's rising-ramp delay (5.5 to 6.5 ns against the plan's 4 ns), and its falling-ramp delay at three crossings of the corners (17.0 to 19.9 ns against 15 ns).
+- The comparator's rising-ramp delay (5.5 to 6.5 ns against the plan's 4 ns), and its falling-ramp delay at three crossings of the corners (17.0 to 19.9 ns against 15 ns), each with its recorded attempts.

@@ -27,7 +27,7 @@ First review
      - critical
      - The comparator is specified by its ramp delays (4 ns rising, 15 ns falling), and its first stage runs at four times its idle current while RUN is high.
      - comparator bench at the three corners; ripple row at ff_hot
-     - comparator bench: rising delay 5.70, 5.49 and 6.45 ns at tt, ss_cold and ff_hot, which misses the 4 ns target; falling delay 14.48, 13.95 and 14.76 ns; hysteresis 4.50, 4.70 and 2.40 mV; idle current 6.1, 5.1 and 7.8 uA. Whole circuit: row ripple in the results table of the README.
+     - comparator bench: rising delay 5.70, 5.49 and 6.45 ns at tt, ss_cold and ff_hot, which misses the 4 ns target (a first stage with more current while RUN is high gave 4.4 to 4.8 ns but stopped deciding at ff, 125 C and 1.08 V, and was not kept; see the failure note on the comparator rising delay); falling delay 14.48, 13.95 and 14.76 ns; hysteresis 4.50, 4.70 and 2.40 mV; idle current 6.1, 5.1 and 7.8 uA. Whole circuit: row ripple in the results table of the README.
    * - DR-3
      - Edges already travelling in a NAND-gated ring fire up to eight packets after RUN falls, and an unstarved NAND makes two taps coincide.
      - major
