@@ -50,3 +50,5 @@ The pump core now takes EN and makes PARK, high while the pump is disabled. Whil
 In the sign-off run of b1465e3 the function bench gave 273 and 204 mV at tt (SEL low and high), 174 mV at ss_cold with SEL high and 256 mV at ff_hot with SEL high, so ``works`` is 1 there. At ff_hot with SEL low the first edges after EN reach 248 mV, but the first burst after the pump has idled for about 4 us past its start-up overshoot reaches 321 mV. A weak PMOS from each stage output to its well (0.5 by 4 um, gate on VDD), tried to keep the wells up through such an idle, raised tt with SEL low to 317 mV and was dropped; that case stays open.
 
 After an idle the well of each stage rests at its higher plate: while the slice is frozen the selector on the higher plate stays on and returns any charge above that plate to it. On the first edge of the next burst the falling plate drags the well down through the same selector and through its p+ junction, and the rising plate then outruns the other selector. With 2.8 pF flying capacitors and one slice parked in the 2.2 V range, the function bench at ff_hot with SEL low gave 341 mV on stage 1 of slice 0 at the first burst after a 0.5 us idle (a run by hand to 1 us, with the first-cut phase generator and wire loads), while the first edges after EN reached 263 mV. Wider selectors barely help: 4, 6 and 8 um gave 335, 329 and 319 mV on the burst at 0.40 us, and 6 um cost 8 to 9 mV of VBOOT at ss_cold and 200 uA in both ranges. The selectors stay at 2 um and the row well_forward stands in the pending list at ff_hot with SEL low. A MIM capacitor of 20 by 20 um from each well to its stage output, meant to hold the well through the first edge of a burst, raised the figure at ff_hot with SEL low to 448 mV (the function bench with ``signoff sim`` on a copy of 62ee061 so changed), most likely because the well then follows the rising plate more slowly; it was dropped.
+
+Slower plate edges help only a little. Function runs at ff_hot with SEL low (``signoff sim`` on copies of 5178682, schematic) found the largest forward bias at the first edges of the bursts at 0.42, 1.02 and 1.53 us, each after an idle. The figures were: rising edges of P and PB slowed by narrower turn-on predrivers (0.5 and 0.6 um instead of 0.8 and 0.95 um), 331 mV; falling edges slowed the same way, 344 mV; the slower rising edges with 4 um selectors, 325 mV; the final drivers at 70 % of their width, 327 mV. The slower rising edges also raised ``stress_pct`` from 82 to 86 %. None was kept.
