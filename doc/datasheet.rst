@@ -171,7 +171,7 @@ Open items
 
 These rows are unmet or not judged as the specification asks, and stand in ``signoff/pending``:
 
-- well_forward and function: 350 mV of forward bias at ff_hot with SEL low against 300 mV, with three recorded attempts.
+- well_forward and function: 350 mV of forward bias at ff_hot with SEL low against 300 mV, with its recorded attempts (wider selectors, a well capacitor, slower plate edges).
 - The mean and ripple rows are judged on the schematic with the extracted wire loads, not on the extracted pump core, because the sign-off extraction cannot read the kit's isolation boxes. On the extraction of the core without its boxes the core rows are met at the three corners.
 - ripple_stretch: 91.4 mV at ff_hot, 200 uA and SEL high against 50 mV, with three recorded attempts (two faster comparators and a doubled reservoir, none kept).
 - The plan's 5 CPU minutes per whole-circuit run is met by the regulate runs and the function runs at ff_hot, not by the function runs at tt and ss_cold (4.2 to 9.0 minutes over the corners).

@@ -55,7 +55,7 @@ The datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical an
 
 The output-referred sigma of the comparator and divider offset, from 30 fixed-seed mismatch samples of the trip bench at tt in the same run, is 0.571 % with SEL low and 0.587 % with SEL high (limit 1.667 %), and the goal vboot_mean_with_offset_pct reads 3.27 % (limit 5 %).
 
-Every whole-circuit run finishes at every corner. The function and 200 uA regulate decks take steps of at most 0.1 ns, and the no-load regulate deck carries a time-step guard that holds the step to 0.1 ns across bursts and decisions and lets it grow to 10 ns between them; all run through `benches/rerun.py`, which reruns a deck that ngspice stops with a shorter busy step (see doc/failures/whole-circuit-timestep.rst). In this run one of eighteen, the function run at tt with SEL low, needed a second attempt. The function row misses only at ff_hot with SEL low, where the first burst after an idle forward-biases a p+ drain against its well by 350 mV; that case stands in the pending list with three recorded attempts. The no-load figures come from the last whole burst cycle in 18 us: at tt and ss_cold that is the first cycle after the start-up burst, and at ff_hot a later one.
+Every whole-circuit run finishes at every corner. The function and 200 uA regulate decks take steps of at most 0.1 ns, and the no-load regulate deck carries a time-step guard that holds the step to 0.1 ns across bursts and decisions and lets it grow to 10 ns between them; all run through `benches/rerun.py`, which reruns a deck that ngspice stops with a shorter busy step (see doc/failures/whole-circuit-timestep.rst). In this run one of eighteen, the function run at tt with SEL low, needed a second attempt. The function row misses only at ff_hot with SEL low, where the first burst after an idle forward-biases a p+ drain against its well by 350 mV; that case stands in the pending list with its recorded attempts (wider selectors, a well capacitor, slower plate edges). The no-load figures come from the last whole burst cycle in 18 us: at tt and ss_cold that is the first cycle after the start-up burst, and at ff_hot a later one.
 
 Block benches, on the schematic, from `make BENCH CORNER=...` on the circuits of 34bb040, which this revision keeps:
 
