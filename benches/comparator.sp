@@ -52,8 +52,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* a higher dc iteration limit, because at each trip the last point is a poor start and ngspice
-* otherwise writes the point unconverged (seen at ss, 125 C and 1.08 V)
+* Raise the dc iteration limit, because at each trip the last point is a poor start, and at the default
+* ngspice writes the point unconverged (seen at ss, 125 C and 1.08 V).
 option itl2=500
 * static trip points
 * a dc sweep follows its own branch until that branch ends, so an upward and a downward sweep trace the hysteresis
