@@ -31,7 +31,7 @@ A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with h
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical and maximum, the supply current, the curves and the model. Every whole-circuit figure below comes from the schematic, in the sign-off run `signoff run signoff/pump.toml` that `.ci/run` made on a clean clone of revision 62ee061 (exit 0, SIGNOFF OPEN). The run that `.ci/run` made on a clean clone of 5178682, whose comparator bench raises the iteration limit of its dc sweep and whose circuits are those of 62ee061, gave the same figures and time points. The pump core is drawn and passes DRC, but the sign-off extraction cannot read its isolation boxes, so the whole-circuit benches simulate its schematic with the wire loads that Magic extracted from the core without its boxes (see the drawn pump core below); no whole-circuit figure comes from the extracted core. Every row that is unmet stands in `signoff/pending` with its reason.
+The datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical and maximum, the supply current, the curves and the model. Every whole-circuit figure below comes from the schematic, in the sign-off run `signoff run signoff/pump.toml` that `.ci/run` made on a clean clone of revision 62ee061 (exit 0, SIGNOFF OPEN). The runs that `.ci/run` made on clean clones of 5178682 and 71f78d0, whose comparator bench raises the iteration limit of its dc sweep and whose circuits are those of 62ee061, gave the same figures and time points. The pump core is drawn and passes DRC, but the sign-off extraction cannot read its isolation boxes, so the whole-circuit benches simulate its schematic with the wire loads that Magic extracted from the core without its boxes (see the drawn pump core below); no whole-circuit figure comes from the extracted core. Every row that is unmet stands in `signoff/pending` with its reason.
 
 | Row and figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -69,17 +69,17 @@ Block benches, on the schematic, from `make BENCH CORNER=...` on the circuits of
 
 The rising comparator delay misses its 4 ns target at every corner. A first stage with more current while RUN is high reached 4.4 to 4.8 ns and 70 to 77 mV of ripple at ff_hot, but at ff, 125 C and 1.08 V it squeezed the input pair under its cascodes and stopped deciding, so it was not kept; the attempts are in the failure note on the comparator rising delay (doc/failures/comparator-rising-delay.rst). The crossings of the corners (ss hot and ff cold at both supplies, ff hot at 1.08 V, passives against transistors) are recorded in doc/crossings.rst.
 
-The whole-circuit runs of the sign-off run that `.ci/run` made on a clean clone of 5178682; each run is a single-threaded ngspice with eight runs sharing eight cores. The table gives the analysis time as ngspice reported it, summed over the attempts, and the accepted time points of the attempt that ran through:
+The whole-circuit runs of the sign-off run that `.ci/run` made on a clean clone of 71f78d0, whose circuits and decks are those of 5178682 and which gave the same figures and time points; each run is a single-threaded ngspice with eight runs sharing eight cores. The table gives the analysis time as ngspice reported it, summed over the attempts, and the accepted time points of the attempt that ran through:
 
 | Run | tt, SEL low / high | ss_cold, SEL low / high | ff_hot, SEL low / high |
 |---|---|---|---|
-| function, 2.5 us | 7.2 min over two attempts, 36,357 / 4.8 min, 34,464 | 6.3 min, 37,357 / 7.1 min, 40,969 | 3.2 min, 29,052 / 3.7 min, 30,777 |
-| regulate at 200 uA, 1.3 us | 2.0 min, 16,113 / 2.4 min, 17,484 | 3.2 min, 18,912 / 3.7 min, 21,222 | 1.8 min, 14,990 / 1.9 min, 15,849 |
-| regulate with no load, 18 us, with the time-step guard | 0.9 min, 6,870 / 0.9 min, 6,948 | 1.2 min, 8,437 / 1.2 min, 8,781 | 1.2 min, 9,595 / 1.2 min, 9,856 |
-| model bench, its two transistor-level regulate runs at 200 uA, 1.3 us | 2.4 min, 16,113 / 2.6 min, 17,484 | 3.4 min, 18,912 / 4.1 min, 21,222 | 2.0 min, 14,990 / 2.3 min, 15,849 |
-| model bench, its two model runs of 20 us at 200 uA | 0.12 min, 213,605 / 0.12 min, 235,507 | 0.10 min, 203,436 / 0.11 min, 214,242 | 0.11 min, 215,914 / 0.12 min, 216,453 |
+| function, 2.5 us | 6.8 min over two attempts, 36,357 / 4.1 min, 34,464 | 5.7 min, 37,357 / 6.6 min, 40,969 | 2.7 min, 29,052 / 3.1 min, 30,777 |
+| regulate at 200 uA, 1.3 us | 1.8 min, 16,113 / 2.1 min, 17,484 | 3.2 min, 18,912 / 4.0 min, 21,222 | 1.9 min, 14,990 / 2.1 min, 15,849 |
+| regulate with no load, 18 us, with the time-step guard | 0.7 min, 6,870 / 0.7 min, 6,948 | 1.0 min, 8,437 / 1.1 min, 8,781 | 1.3 min, 9,595 / 1.3 min, 9,856 |
+| model bench, its two transistor-level regulate runs at 200 uA, 1.3 us | 2.6 min, 16,113 / 2.7 min, 17,484 | 3.7 min, 18,912 / 4.1 min, 21,222 | 2.0 min, 14,990 / 2.3 min, 15,849 |
+| model bench, its two model runs of 20 us at 200 uA | 0.11 min, 213,605 / 0.12 min, 235,507 | 0.12 min, 203,436 / 0.12 min, 214,242 | 0.12 min, 215,914 / 0.12 min, 216,453 |
 
-The time points are the same in every run of the same deck, but the analysis times vary by up to a third between sign-off runs with the machine's load: in the runs of 62ee061 and 21c0a5e the function runs took 4.2 to 9.0 and 2.9 to 7.4 minutes. The function runs at ss_cold and the one at tt with SEL low stay over the plan's 5 CPU minutes in all three runs (pending item whole_circuit_cpu_time). The whole sign-off run of `signoff/pump.toml` took 12.3 minutes on 8 cores, and the whole of `.ci/run` about 14 minutes.
+The time points are the same in every run of the same deck, but the analysis times vary by up to a third between sign-off runs with the machine's load: in the runs of 62ee061, 21c0a5e and 5178682 the function runs took 4.2 to 9.0, 2.9 to 7.4 and 3.2 to 7.2 minutes. The function runs at ss_cold and the one at tt with SEL low stay over the plan's 5 CPU minutes in all four runs (pending item whole_circuit_cpu_time). The whole sign-off run of `signoff/pump.toml` took 11.9 minutes on 8 cores, and the whole of `.ci/run` 12.9 minutes.
 
 ### Real-number model
 
@@ -119,13 +119,13 @@ The main job, the function bench at the typical corner in both ranges with its f
 
     make function SEL=0 && make function SEL=1
 
-Each run prints the bench's figures, among them `attempts`, `works`, `t_start_us` and `well_forward_mv`, with the rows that they meet or miss. In the sign-off run of 5178682 the two runs at tt took 7.2 (two attempts) and 4.8 minutes of analysis time with eight runs sharing eight cores, 7.4 and 4.6 minutes in that of 21c0a5e, and 9.0 and 6.1 minutes in that of 62ee061.
+Each run prints the bench's figures, among them `attempts`, `works`, `t_start_us` and `well_forward_mv`, with the rows that they meet or miss. In the sign-off run of 71f78d0 the two runs at tt took 6.8 (two attempts) and 4.1 minutes of analysis time with eight runs sharing eight cores, 7.2 and 4.8 minutes in that of 5178682, 7.4 and 4.6 minutes in that of 21c0a5e, and 9.0 and 6.1 minutes in that of 62ee061.
 
 The tests of the measurements and of the model, which build the model first:
 
     python3 -m pytest -q tests
 
-`bash .ci/run` installs what it uses, builds the model, runs the tests, builds the pump core layout and checks it with the project's own rule script, and then runs `signoff run` on every configuration in `signoff/` (`pump.toml` and `pump_core.toml`); it prints the open items, each configuration's checks and its last line, SIGNOFF OPEN for both at this revision, and took 14 to 16 minutes on 8 cores on clean clones of 62ee061, 21c0a5e and 5178682.
+`bash .ci/run` installs what it uses, builds the model, runs the tests, builds the pump core layout and checks it with the project's own rule script, and then runs `signoff run` on every configuration in `signoff/` (`pump.toml` and `pump_core.toml`); it prints the open items, each configuration's checks and its last line, SIGNOFF OPEN for both at this revision, and took 13 to 16 minutes on 8 cores on clean clones of 62ee061, 21c0a5e, 5178682 and 71f78d0.
 
 Outside CI, `make curves` runs the regulate bench at tt at five loads in both ranges for the datasheet's load curve, `python3 doc/plots/datasheet.py` draws the datasheet's curves from a sign-off run and those runs, and `make records` fits the model at tt and runs its long load profiles, which rewrites `doc/records.rst`.
 
