@@ -5,7 +5,7 @@ ILOAD ?= 200e-6
 SLOPE ?= 5e6
 SIM = signoff sim $(CONFIG)
 
-.PHONY: all test signoff divider function regulate trip ramp pump_core comparator ring phase blocks layout rules core-without-boxes crossings model records curves clean
+.PHONY: all test signoff divider function regulate enable trip ramp pump_core comparator ring phase blocks layout extraction rules crossings model records curves clean
 
 all: test signoff
 
@@ -22,11 +22,14 @@ circuits/divider.spice: circuits/divider.py
 	python3 circuits/divider.py
 
 # whole-circuit benches at one corner
-function: circuits/divider.spice
+function: circuits/divider.spice build/extracted/pump_core_merged.spice
 	$(SIM) function --corner $(CORNER) --at sel=$(SEL) --out build/make/function
 
-regulate: circuits/divider.spice
+regulate: circuits/divider.spice build/extracted/pump_core_merged.spice
 	$(SIM) regulate --corner $(CORNER) --at sel=$(SEL) --at iload=$(ILOAD) --out build/make/regulate
+
+enable: circuits/divider.spice build/extracted/pump_core_merged.spice
+	$(SIM) enable --corner $(CORNER) --at sel=$(SEL) --at iload=$(ILOAD) --out build/make/enable
 
 trip: circuits/divider.spice
 	$(SIM) trip --corner $(CORNER) --at sel=$(SEL) --out build/make/trip
@@ -62,21 +65,22 @@ build/gds/pump_core.gds: layout/pump_core.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout OUT=$@ klayout -zz -r layout/pump_core.py
 
+# Magic's extraction of the drawn core, with each transistor's fingers joined, which every configuration simulates
+extraction: build/extracted/pump_core_merged.spice
+
+build/extracted/pump_core_merged.spice: build/gds/pump_core.gds layout/fingers.py circuits/pump_core.spice
+	mkdir -p build/extract
+	grep -v '^extracted = ' signoff/pump_core.toml > build/extract/pump_core.toml
+	signoff extract build/extract/pump_core.toml pump_core
+	python3 layout/fingers.py build/extracted/pump_core.spice $@
+
 # picture of the drawn pump core for the documents
 doc/plots/pump_core_layout.png: build/gds/pump_core.gds layout/plot.py
 	python3 layout/plot.py build/gds/pump_core.gds $@
 
-# LU.b and wide-line spacing on the drawn pump core
+# LU.b and wide-line spacing on the drawn pump core, and its wells against core_wells
 rules: build/gds/pump_core.gds
-	python3 layout/rules.py build/gds/pump_core.gds pump_core
-
-# the drawn core against its schematic less the isolation boxes, which the sign-off LVS cannot read,
-# and less the wire loads that stand in for its extraction in the whole-circuit benches
-core-without-boxes: build/gds/pump_core.gds
-	mkdir -p build/noboxes
-	grep -v -e ' isolbox ' -e ' cparasitic ' circuits/pump_core.spice > build/noboxes/pump_core.spice
-	sed -e 's#^include = .*#&\nname = "pump_core_noboxes"#' -e 's#circuits/pump_core.spice#build/noboxes/pump_core.spice#' signoff/pump_core.toml > build/noboxes/pump_core.toml
-	signoff run build/noboxes/pump_core.toml
+	python3 layout/rules.py build/gds/pump_core.gds pump_core circuits/core_wells.spice
 
 # block benches at the crossings of the corners, outside CI; results in doc/crossings.rst
 crossings:
@@ -105,7 +109,7 @@ build/model/wlpump.so: model/wlpump.sv
 
 # mean VBOOT and efficiency against load current at tt, for the datasheet's curve
 CURRENTS = 0 5e-05 0.0001 0.00015 0.0002
-curves: circuits/divider.spice
+curves: circuits/divider.spice build/extracted/pump_core_merged.spice
 	for sel in 0 1; do for current in $(CURRENTS); do \
 	  $(SIM) regulate --corner tt --at sel=$$sel --at iload=$$current --out build/curves/sel$${sel}_iload$$current & \
 	done; done; wait

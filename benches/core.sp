@@ -32,12 +32,15 @@ rb3 pb3s pb3 {rdrive}
 rp4 p4s p4 {rdrive}
 rb4 pb4s pb4 {rdrive}
 
-xcore vdd 0 vboot vdd p0 pb0 p1 pb1 p2 pb2 p3 pb3 p4 pb4 pump_core
+.include ../circuits/core_wells.spice
+xcore vdd 0 vboot v1 vdd p0 pb0 p1 pb1 p2 pb2 p3 pb3 p4 pb4
++ well1_0 well2_0 well1_1 well2_1 well1_2 well2_2 well1_3 well2_3 well1_4 well2_4 pump_core
+xwells vdd 0 v1 well1_0 well2_0 well1_1 well2_1 well1_2 well2_2 well1_3 well2_3 well1_4 well2_4 core_wells
 
 * start at the target
 * With SEL high the mean settles within 0.5 mV in 0.8 us at every corner. With SEL low the floating plates and wells
 * of the parked slice drift for microseconds and VBOOT still rises at the end, so the figure is a lower bound.
-.ic v(vboot)={2.2+0.5*sel} v(xcore.v1)=1.9
+.ic v(vboot)={2.2+0.5*sel} v(v1)=1.9
 
 .control
 set num_threads=1

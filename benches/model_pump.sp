@@ -29,9 +29,11 @@ rb3 pb3s pb3 {rdrive}
 rp4 p4s p4 {rdrive}
 rb4 pb4s pb4 {rdrive}
 
-xcore vdd 0 vboot vdd p0 pb0 p1 pb1 p2 pb2 p3 pb3 p4 pb4 pump_core
+xcore vdd 0 vboot v1 vdd p0 pb0 p1 pb1 p2 pb2 p3 pb3 p4 pb4
++ well1_0 well2_0 well1_1 well2_1 well1_2 well2_2 well1_3 well2_3 well1_4 well2_4 pump_core
+xwells vdd 0 v1 well1_0 well2_0 well1_1 well2_1 well1_2 well2_2 well1_3 well2_3 well1_4 well2_4 core_wells
 
-.ic v(xcore.v1)={0.74*target}
+.ic v(v1)={0.74*target}
 
 .control
 set num_threads=1

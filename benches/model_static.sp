@@ -15,7 +15,9 @@ xdivider vboot 0 sel tap divider
 * here; the capacitance is taken from the change of the current on a fast ramp, which leaves most of that leakage out.
 vcore vcore 0 pwl(0 {target} 40n {target} 50n {target+0.1} 60n {target+0.1})
 xdividercopy vcore 0 sel tapcopy divider
-xcore vdd 0 vcore vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd pump_core
+xcore vdd 0 vcore v1 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ well1_0 well2_0 well1_1 well2_1 well1_2 well2_2 well1_3 well2_3 well1_4 well2_4 pump_core
+xwells vdd 0 v1 well1_0 well2_0 well1_1 well2_1 well1_2 well2_2 well1_3 well2_3 well1_4 well2_4 core_wells
 
 .control
 set num_threads=1

@@ -32,17 +32,19 @@ rb3 pb3s pb3 {rdrive}
 rp4 p4s p4 {rdrive}
 rb4 pb4s pb4 {rdrive}
 
-xcore vdd 0 vboot vdd p0 pb0 p1 pb1 p2 pb2 p3 pb3 p4 pb4 pump_core
+xcore vdd 0 vboot v1 vdd p0 pb0 p1 pb1 p2 pb2 p3 pb3 p4 pb4
++ well1_0 well2_0 well1_1 well2_1 well1_2 well2_2 well1_3 well2_3 well1_4 well2_4 pump_core
+xwells vdd 0 v1 well1_0 well2_0 well1_1 well2_1 well1_2 well2_2 well1_3 well2_3 well1_4 well2_4 core_wells
 
 * start near the loaded operating point
-.ic v(vboot)={2.2+0.5*sel} v(xcore.v1)=1.9
+.ic v(vboot)={2.2+0.5*sel} v(v1)=1.9
 
 .control
 set num_threads=1
-save v(vboot) v(xcore.v1) v(p0) v(xcore.xs0.a1) v(xcore.xs0.b1) v(xcore.xs0.a2) v(xcore.xs0.b2) v(xcore.xs0.n1) v(xcore.xs0.n2) v(xcore.xs0.a1) i(vdd)
+save v(vboot) v(v1) v(p0) v(xcore.xs0.a1) v(xcore.xs0.b1) v(xcore.xs0.a2) v(xcore.xs0.b2) v(xcore.xs0.n1) v(xcore.xs0.n2) v(xcore.xs0.a1) i(vdd)
 tran 100p 2.5u
 let vboot = v(vboot)
-let v1 = v(xcore.v1)
+let v1 = v(v1)
 let p0 = v(p0)
 let drive1 = v(xcore.xs0.a1) - v(xcore.xs0.b1)
 let drive2 = v(xcore.xs0.a2) - v(xcore.xs0.b2)

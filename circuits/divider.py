@@ -9,7 +9,7 @@ HEAD = """\
 .subckt divider VBOOT VSS SEL TAP
 
 * tap switch, closed for the 2.7 V range
-* 40 um keeps the on-resistance near 300 Ohm at ss_cold with a 1.08 V gate, under the 500 Ohm that holds the ratio to 0.1 %
+* 40 um: 234 Ohm at ss_cold with a 1.08 V gate (164 Ohm at ff_hot), which moves the tap ratio by 0.02 %
 xsw X SEL VSS VSS sg13_hv_nmos w=40u l=0.6u ng=4
 
 * speed-up capacitors, so the tap ratio holds on a start-up ramp

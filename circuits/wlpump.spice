@@ -15,8 +15,10 @@ xphase2 VDD VSS T2 RUN VDD P2 PB2 phase_gen
 xphase3 VDD VSS T3 RUN VDD P3 PB3 phase_gen
 xphase4 VDD VSS T4 RUN SEL P4 PB4 phase_gen
 
-* pump
-xcore VDD VSS VBOOT EN P0 PB0 P1 PB1 P2 PB2 P3 PB3 P4 PB4 pump_core
+* pump, drawn, and the junctions of its wells, which its extraction lacks
+xcore VDD VSS VBOOT V1 EN P0 PB0 P1 PB1 P2 PB2 P3 PB3 P4 PB4
++ WELL1_0 WELL2_0 WELL1_1 WELL2_1 WELL1_2 WELL2_2 WELL1_3 WELL2_3 WELL1_4 WELL2_4 pump_core
+xwells VDD VSS V1 WELL1_0 WELL2_0 WELL1_1 WELL2_1 WELL1_2 WELL2_2 WELL1_3 WELL2_3 WELL1_4 WELL2_4 core_wells
 
 * supply decoupling
 xdecap VDD VSS supply_decap

@@ -18,7 +18,8 @@ PARK_UP = {"w": 2.0, "l": 0.5, "ng": 1}
 PARK_DOWN = {"w": 40.0, "l": 0.6, "ng": 8}
 PRECHARGE = {"w": 4.0, "l": 0.6, "ng": 1}
 SLICES = 5
-PORTS = ["VDD", "VSS", "VBOOT", "EN"] + [f"{name}{number}" for number in range(SLICES) for name in ("P", "PB")]
+PORTS = (["VDD", "VSS", "VBOOT", "V1", "EN"] + [f"{name}{number}" for number in range(SLICES) for name in ("P", "PB")]
+         + [f"WELL{stage}_{number}" for number in range(SLICES) for stage in (1, 2)])
 
 ACTIV, POLY, CONT, PSD, NWELL, OXIDE = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
@@ -283,6 +284,7 @@ def stage_cell():
         both_via(x, drain[2], "Metal2", "Metal4")
     # well tap and tie drain on the well line, tie gate and source to their rails
     well_line = selector_drain[2]
+    cell.well_line = well_line
     rect(cell, M1, -0.2, well_line - 0.15, 0.2, well_line + 0.15)
     rect(cell, VIA1, -0.095, well_line - 0.095, 0.095, well_line + 0.095)
     tie_gate = placed(tie_device.gate, tie_x, TIE_Y)
@@ -327,6 +329,7 @@ def slice_cell():
     stage = stage_cell()
     put(cell, stage)
     put(cell, stage, 0.0, 2 * MIRROR, "flip")
+    cell.wells = (stage.well_line, 2 * MIRROR - stage.well_line)
     top = 2 * MIRROR - BUS_Y
     # phase lines: P crosses from the left line to the right one between the stages, PB passes under it on Metal4
     rect(cell, M5, -2.5, BUS_Y, -0.5, MIRROR + 1.0)
@@ -364,6 +367,8 @@ def main(path):
         put(top, pump_slice, number * pitch, 0.0)
         label(top, M5, f"P{number}", number * pitch - 1.5, BUS_Y + 0.5)
         label(top, M5, f"PB{number}", number * pitch + 1.5, BUS_Y + 0.5)
+        for stage, y in zip((1, 2), pump_slice.wells):
+            label(top, M2, f"WELL{stage}_{number}", number * pitch, y)
     edge = (SLICES - 1) * pitch + HALF
     height = 2 * MIRROR - BUS_Y + 0.5
 
@@ -447,6 +452,7 @@ def main(path):
         vline(top, M3, x, min(ends) - 1.0, max(ends) + 1.0, 2.0)
     label(top, M3, "VDD", vdd, IN_Y - 2.0)
     label(top, M3, "VBOOT", vboot, strap - 5.0)
+    label(top, M3, "V1", v1, OUT_Y)
     label(top, M1, "VSS", (edge + vss) / 2, BUS_Y)
     write_labels()
     layout.write(path)

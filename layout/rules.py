@@ -1,5 +1,7 @@
 import math
+import re
 import sys
+from collections import Counter, defaultdict, namedtuple
 
 import klayout.db as db
 
@@ -19,7 +21,20 @@ LAYERS = {
     "Metal4": (50, 0),
     "Metal5": (67, 0),
     "TopMetal2": (134, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nBuLay": (32, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Via3": (49, 0),
+    "Via4": (66, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
 }
+
+# port labels: text on datatype 25 of the metal they name
+LABEL_METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+LABEL_DATATYPE = 25
 
 TIE_REACH = 20.0
 DISC_VERTICES = 256
@@ -33,6 +48,26 @@ for number in range(2, 6):
         (f"M{number}.f", f"Metal{number}", 10.0, 10.0, 0.60),
     ]
 WIDE_SPACING.append(("TM2.bR", "TopMetal2", 5.0, 50.0, 5.00))
+
+# The isolbox PCell with its default 1.05 um well draws an NWell ring of outer sides l by w and nBuLay 0.4 um inside
+# the ring's outer edge, so nBuLay is (l - 0.8) by (w - 0.8); the model's areas assume the same ring.
+RING_WIDTH = 1.05
+BURIED_INSET = 0.4
+WELL_TOLERANCE = 0.05
+
+# the kit's diodes that core_wells may hold, and their node names
+DIODES = {"isolbox": ("isosub", "NWell", "bn"), "ddnwpsub": ("NWell", "bn")}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+# conducting layers of the well nets, and their connections
+CONDUCTORS = ["NWell", "nBuLay", "ntap", "ptap", "iso_pwell", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
+              "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
+CONNECTIONS = [("NWell", "nBuLay"), ("NWell", "ntap"), ("ntap", "Cont"), ("iso_pwell", "ptap"), ("ptap", "Cont"),
+               ("Cont", "Metal1"), ("Metal1", "Via1"), ("Via1", "Metal2"), ("Metal2", "Via2"), ("Via2", "Metal3"),
+               ("Metal3", "Via3"), ("Via3", "Metal4"), ("Metal4", "Via4"), ("Via4", "Metal5"), ("Metal5", "TopVia1"),
+               ("TopVia1", "TopMetal1")]
+
+Instance = namedtuple("Instance", "name kind nodes length width")
 
 
 class Unreadable(Exception):
@@ -56,7 +91,13 @@ def read(path, cell_name):
         index = layout.find_layer(layer, datatype)
         shapes = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
         layers[name] = shapes.merged()
-    return layout.dbu, cell.bbox(), layers
+    labels = []
+    for metal in LABEL_METALS:
+        index = layout.find_layer(LAYERS[metal][0], LABEL_DATATYPE)
+        if index is not None:
+            labels += [(shape.text_string.upper(), metal, db.Point(shape.text.x, shape.text.y))
+                       for shape in cell.shapes(index).each(db.Shapes.STexts)]
+    return layout.dbu, cell.bbox(), layers, labels
 
 
 def place(box, dbu):
@@ -131,17 +172,242 @@ def wide_spacing(dbu, layers, rule, layer, width, run, space):
     return f"{title}: {worst}, violations {len(markers)}", lines
 
 
+def value(text):
+    """A SPICE length in um."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if match is None:
+        return None
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0) * 1e6
+
+
+def read_wells(path):
+    """The isolbox and ddnwpsub instances of the well netlist: name, kind, nodes, l and w (um)."""
+    try:
+        with open(path) as file:
+            text = file.read()
+    except OSError as error:
+        raise Unreadable(f"cannot read {path}: {error.strerror}")
+    cards = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise Unreadable(f"{path}:{number}: continuation with no card before it")
+            cards[-1][1].extend(line[1:].split())
+        else:
+            cards.append((number, line.split()))
+    instances = []
+    subcircuit = None
+    for number, words in cards:
+        where = f"{path}:{number}"
+        keyword = words[0].lower()
+        if keyword == ".subckt" and subcircuit is None and len(words) > 1:
+            subcircuit = words[1]
+            continue
+        if keyword == ".ends" and subcircuit:
+            subcircuit = ""
+            continue
+        if not subcircuit or not keyword.startswith("x"):
+            raise Unreadable(f"{where}: cannot parse '{' '.join(words)}'")
+        positional = [word for word in words[1:] if "=" not in word]
+        parameters = [word.split("=", 1) for word in words[1:] if "=" in word]
+        if not positional or words[len(positional)] != positional[-1]:
+            raise Unreadable(f"{where}: cannot parse '{' '.join(words)}'")
+        *nodes, kind = positional
+        if kind.lower() not in DIODES:
+            raise Unreadable(f"{where}: {words[0]} is a {kind}; the check knows only {' and '.join(DIODES)}")
+        kind = kind.lower()
+        if len(nodes) != len(DIODES[kind]):
+            raise Unreadable(f"{where}: {words[0]} has {len(nodes)} nodes, {kind} has {len(DIODES[kind])}")
+        sizes = {key.lower(): value(given) for key, given in parameters}
+        if sorted(sizes) != ["l", "w"] or len(parameters) != 2 or not all(size and size > 0 for size in sizes.values()):
+            raise Unreadable(f"{where}: {words[0]} needs exactly w and l as positive lengths")
+        instances.append(Instance(words[0], kind, tuple(node.upper() for node in nodes), sizes["l"], sizes["w"]))
+    if subcircuit is None:
+        raise Unreadable(f"no subcircuit in {path}")
+    if subcircuit:
+        raise Unreadable(f"no .ends for subcircuit {subcircuit} in {path}")
+    return instances
+
+
+def inside(polygon):
+    """A point inside the polygon: the mean of the corners of its largest convex piece."""
+    piece = max(polygon.decompose_convex(), key=lambda part: part.area())
+    points = list(piece.each_point())
+    return db.Point(round(sum(point.x for point in points) / len(points)),
+                    round(sum(point.y for point in points) / len(points)))
+
+
+class Nets:
+    """Well nets traced through taps, contacts and metal, named by the port labels they reach."""
+
+    def __init__(self, cell_name, dbu, layers, labels):
+        nwell, nbulay = layers["NWell"], layers["nBuLay"]
+        activ = layers["Activ"] - layers["GatPoly"]
+        # derived layers as the kit's LVS deck defines them
+        derived = {
+            "ntap": (activ - layers["pSD"] - layers["nSD:block"]) & nwell,
+            "ptap": (activ & layers["pSD"]) - nwell,
+            "iso_pwell": (nbulay & nwell.holes()) - nwell,
+        }
+        self.layers = {name: (derived[name] if name in derived else layers[name]).dup() for name in CONDUCTORS}
+        self.extractor = db.LayoutToNetlist(cell_name, dbu)
+        for name, region in self.layers.items():
+            self.extractor.register(region, name)
+            self.extractor.connect(region)
+        for first, second in CONNECTIONS:
+            self.extractor.connect(self.layers[first], self.layers[second])
+        self.extractor.extract_netlist()
+        self.names = defaultdict(set)
+        self.stray = []
+        for text, metal, point in labels:
+            net = self.extractor.probe_net(self.layers[metal], point)
+            if net is None:
+                self.stray.append((text, metal, point))
+            else:
+                self.names[net.cluster_id].add(text)
+        self.labels = len(labels)
+
+    def name(self, layer, polygon):
+        """The port the polygon's net reaches, None for none, names joined by '+' for a short."""
+        net = self.extractor.probe_net(self.layers[layer], inside(polygon))
+        names = self.names.get(net.cluster_id) if net is not None else None
+        return "+".join(sorted(names)) if names else None
+
+    def substrate(self, layers):
+        ties = self.layers["ptap"] - layers["nBuLay"]
+        return {self.name("ptap", tie) for tie in ties.each()} - {None}
+
+
+def port_labels(dbu, nets, cell_name):
+    title = f"{'PORT':<7}port labels of {cell_name} on their metal"
+    lines = [f"  {text} at ({point.x * dbu:.3f}, {point.y * dbu:.3f}): no {metal} under it"
+             for text, metal, point in nets.stray]
+    return f"{title}: labels {nets.labels}, violations {len(lines)}", lines
+
+
+def net_text(name):
+    return name or "no labelled net"
+
+
+def bulk_lines(instances, substrate):
+    reached = ", ".join(sorted(substrate)) or "no labelled net"
+    return [f"  {instance.name}: bulk on {instance.nodes[-1]}, substrate ties on {reached}"
+            for instance in instances if instance.nodes[-1] not in substrate]
+
+
+def box_key(instance, dbu):
+    # The model is symmetric in w and l, so a box turned by 90 degrees matches too.
+    size = tuple(sorted((round(instance.length / dbu), round(instance.width / dbu)), reverse=True))
+    return size, instance.nodes[1], instance.nodes[0]
+
+
+def isolation_boxes(dbu, layers, nets, instances, substrate, well_nets):
+    """The box check, and the instances left for the n-well check."""
+    title = f"{'ISOBOX':<7}isolation boxes against the isolbox instances of core_wells"
+    lines = []
+    drawn = []
+    buried = list(layers["nBuLay"].each())
+    for polygon in buried:
+        box = polygon.bbox()
+        outer = box.enlarged(round(BURIED_INSET / dbu))
+        ring = layers["NWell"].interacting(db.Region(polygon))
+        expected = db.Region(outer) - db.Region(outer.enlarged(-round(RING_WIDTH / dbu)))
+        pwells = list(nets.layers["iso_pwell"].interacting(db.Region(polygon)).each())
+        if not polygon.is_box() or not (ring ^ expected).is_empty() or len(pwells) != 1:
+            lines.append(f"  {place(box, dbu)}: not the isolbox drawing, nBuLay {BURIED_INSET:g} um inside "
+                         f"a {RING_WIDTH:g} um NWell ring around one p-well")
+            continue
+        size = tuple(sorted((outer.width(), outer.height()), reverse=True))
+        drawn.append((box, (size, nets.name("nBuLay", polygon), nets.name("iso_pwell", pwells[0]))))
+    missing = Counter(box_key(instance, dbu) for instance in instances if instance.kind == "isolbox")
+    for box, key in drawn:
+        if missing[key]:
+            missing[key] -= 1
+            continue
+        (length, width), deep, pwell = key
+        lines.append(f"  {place(box, dbu)}: l={length * dbu:g} w={width * dbu:g} um, deep n-well on "
+                     f"{net_text(deep)}, p-well on {net_text(pwell)}, no such isolbox in core_wells")
+    # An isolbox left over with its p-well on its deep n-well keeps only the deep n-well to substrate junction, which
+    # stands for a plain n-well as a ddnwpsub does, if a plain n-well is drawn on that net.
+    boxes, junctions = [], [instance for instance in instances if instance.kind == "ddnwpsub"]
+    for instance in instances:
+        if instance.kind != "isolbox":
+            continue
+        key = box_key(instance, dbu)
+        if missing[key] and instance.nodes[0] == instance.nodes[1] and instance.nodes[1] in well_nets:
+            missing[key] -= 1
+            junctions.append(instance)
+            continue
+        boxes.append(instance)
+        if missing[key]:
+            missing[key] -= 1
+            lines.append(f"  {instance.name}: l={instance.length:g} w={instance.width:g} um, deep n-well on "
+                         f"{instance.nodes[1]}, p-well on {instance.nodes[0]}, no such box drawn")
+    lines += bulk_lines(boxes, substrate)
+    if not buried and not boxes:
+        return (f"{title}: nothing to judge, no nBuLay and no isolbox", lines), junctions
+    return (f"{title}: boxes {len(buried)}, instances {len(boxes)}, violations {len(lines)}", lines), junctions
+
+
+def plain_wells(dbu, wells, junctions, substrate):
+    title = f"{'NWELL':<7}n-wells against the well junctions of core_wells within {WELL_TOLERANCE:.0%}"
+    if not wells and not junctions:
+        return f"{title}: nothing to judge, no plain NWell and no junction", []
+    lines = []
+    drawn = defaultdict(lambda: [0.0, 0.0])
+    for polygon, name in wells:
+        if name is None:
+            lines.append(f"  {place(polygon.bbox(), dbu)}: n-well on no labelled net")
+            continue
+        drawn[name][0] += polygon.area() * dbu * dbu
+        drawn[name][1] += polygon.perimeter() * dbu
+    wanted = defaultdict(lambda: [0.0, 0.0, []])
+    for instance in junctions:
+        well = wanted[instance.nodes[-2]]
+        well[0] += instance.length * instance.width
+        well[1] += 2 * (instance.length + instance.width)
+        well[2].append(instance.name)
+    worst = 0.0
+    for net in sorted(set(drawn) | set(wanted)):
+        if net not in wanted:
+            area, perimeter = drawn[net]
+            lines.append(f"  {net}: n-well of {area:.3f} um2, {perimeter:.3f} um, no junction on it in core_wells")
+            continue
+        area, perimeter, names = wanted[net]
+        if net not in drawn:
+            lines.append(f"  {net}: {', '.join(names)} with no drawn n-well")
+            continue
+        errors = (drawn[net][0] / area - 1, drawn[net][1] / perimeter - 1)
+        worst = max(worst, *map(abs, errors))
+        if max(map(abs, errors)) > WELL_TOLERANCE:
+            lines.append(f"  {net}: drawn {drawn[net][0]:.3f} um2, {drawn[net][1]:.3f} um, {', '.join(names)} "
+                         f"{area:.3f} um2, {perimeter:.3f} um ({errors[0]:+.1%}, {errors[1]:+.1%})")
+    lines += bulk_lines(junctions, substrate)
+    return f"{title}: worst {worst:.1%}, nets {len(set(drawn) | set(wanted))}, violations {len(lines)}", lines
+
+
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: rules.py GDS CELL", file=sys.stderr)
+    if len(arguments) not in (2, 3):
+        print("usage: rules.py GDS CELL [WELLS]", file=sys.stderr)
         return 2
     try:
-        dbu, extent, layers = read(*arguments)
+        dbu, extent, layers, labels = read(*arguments[:2])
+        instances = read_wells(arguments[2]) if len(arguments) == 3 else None
     except Unreadable as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 2
     results = [latch_up(dbu, extent, layers)]
     results += [wide_spacing(dbu, layers, *rule) for rule in WIDE_SPACING]
+    if instances is not None:
+        nets = Nets(arguments[1], dbu, layers, labels)
+        substrate = nets.substrate(layers)
+        wells = [(polygon, nets.name("NWell", polygon))
+                 for polygon in layers["NWell"].not_interacting(layers["nBuLay"]).each()]
+        boxes, junctions = isolation_boxes(dbu, layers, nets, instances, substrate, {name for _, name in wells})
+        results += [port_labels(dbu, nets, arguments[1]), boxes, plain_wells(dbu, wells, junctions, substrate)]
     violations = 0
     for summary, lines in results:
         print(summary)

@@ -14,23 +14,28 @@ NWELL = (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 TOPMETAL2 = (134, 0)
 IND = (27, 0)
+CONT = (6, 0)
+NBULAY = (32, 0)
+LABEL = (8, 25)
 
 
-def draw(tmp_path, shapes, cell="case"):
-    """Write one cell of boxes, each given as (layer, datatype) and corners in um."""
+def draw(tmp_path, shapes, cell="case", labels=()):
+    """Write one cell of boxes, each given as (layer, datatype) and corners in um, and labels as (layer, text, x, y)."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell)
     for (layer, datatype), box in shapes:
         top.shapes(layout.layer(layer, datatype)).insert(db.DBox(*box))
+    for (layer, datatype), text, x, y in labels:
+        top.shapes(layout.layer(layer, datatype)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
     path = tmp_path / f"{cell}.gds"
     layout.write(str(path))
     return path
 
 
-def run(path, cell="case"):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path), cell],
-                            capture_output=True, text=True, cwd=ROOT)
+def run(path, cell="case", wells=None):
+    arguments = [sys.executable, str(SCRIPT), str(path), cell] + ([str(wells)] if wells else [])
+    result = subprocess.run(arguments, capture_output=True, text=True, cwd=ROOT)
     return result.returncode, result.stdout + result.stderr
 
 
@@ -195,3 +200,99 @@ def test_missing_cell_fails(tmp_path):
     code, output = run(draw(tmp_path, [(METAL[1], (0, 0, 1, 1))]), cell="other")
     assert code == 2
     assert "no cell other" in output
+
+
+def tap(x, y, text, p_type=False):
+    """A contacted tap centred on (x, y), its Metal1 labelled."""
+    shapes = [(ACTIV, (x - 0.25, y - 0.25, x + 0.25, y + 0.25)), (CONT, (x - 0.08, y - 0.08, x + 0.08, y + 0.08)),
+              (METAL[1], (x - 0.2, y - 0.2, x + 0.2, y + 0.2))]
+    if p_type:
+        shapes.append((PSD, (x - 0.4, y - 0.4, x + 0.4, y + 0.4)))
+    return shapes, [(LABEL, text, x, y)]
+
+
+# an isolbox of l=6 w=5 um as the kit's PCell draws it, a plain n-well of 4 by 3 um and a substrate tie
+RING = [(NWELL, (0, 0, 6, 1.05)), (NWELL, (0, 3.95, 6, 5)), (NWELL, (0, 0, 1.05, 5)), (NWELL, (4.95, 0, 6, 5)),
+        (NBULAY, (0.4, 0.4, 5.6, 4.6))]
+TAPS = [tap(0.525, 2.5, "VDD"), tap(3, 2.5, "V1", p_type=True), tap(12, 1.5, "WELL"), tap(20, 1.5, "VSS", p_type=True)]
+WELLS = """\
+.subckt core_wells VDD VSS V1 WELL
+* box and well
+xbox V1 VDD VSS isolbox w=5u l=6u
+xwell WELL VSS ddnwpsub
++ w=3u l=4u
+.ends core_wells
+"""
+
+
+def run_wells(tmp_path, netlist=WELLS, extra=()):
+    shapes = RING + [(NWELL, (10, 0, 14, 3))] + [shape for drawn, _ in TAPS for shape in drawn] + list(extra)
+    path = draw(tmp_path, shapes, labels=[label for _, labels in TAPS for label in labels])
+    (tmp_path / "core_wells.spice").write_text(netlist)
+    return run(path, wells=tmp_path / "core_wells.spice")
+
+
+def test_wells_match_passes(tmp_path):
+    code, output = run_wells(tmp_path)
+    assert code == 0, output
+    assert "labels 4, violations 0" in rule_line(output, "PORT")
+    assert "boxes 1, instances 1, violations 0" in rule_line(output, "ISOBOX")
+    assert "worst 0.0%, nets 1, violations 0" in rule_line(output, "NWELL")
+
+
+def test_shorted_isolbox_stands_for_plain_well(tmp_path):
+    code, output = run_wells(tmp_path, WELLS.replace("xwell WELL VSS ddnwpsub", "xwell WELL WELL VSS isolbox"))
+    assert code == 0, output
+    assert "boxes 1, instances 1, violations 0" in rule_line(output, "ISOBOX")
+
+
+def test_box_on_wrong_net_fails(tmp_path):
+    code, output = run_wells(tmp_path, WELLS.replace("xbox V1 VDD", "xbox VDD VDD"))
+    assert code == 1, output
+    assert "violations 2" in rule_line(output, "ISOBOX")
+    assert "deep n-well on VDD, p-well on V1, no such isolbox in core_wells" in output
+    assert "xbox: l=6 w=5 um, deep n-well on VDD, p-well on VDD, no such box drawn" in output
+
+
+def test_wrong_box_count_fails(tmp_path):
+    code, output = run_wells(tmp_path, WELLS.replace("* box and well", "xbox2 V1 VDD VSS isolbox w=5u l=6u"))
+    assert code == 1, output
+    assert "boxes 1, instances 2, violations 1" in rule_line(output, "ISOBOX")
+
+
+def test_wrong_box_size_fails(tmp_path):
+    code, output = run_wells(tmp_path, WELLS.replace("w=5u l=6u", "w=5u l=7u"))
+    assert code == 1, output
+    assert "violations 2" in rule_line(output, "ISOBOX")
+    assert "xbox: l=7 w=5 um" in output
+
+
+@pytest.mark.parametrize("width, code, errors", [("3.1u", 0, None), ("3.3u", 1, "(-9.1%, -4.1%)")])
+def test_well_area_within_five_percent(tmp_path, width, code, errors):
+    result, output = run_wells(tmp_path, WELLS.replace("w=3u", f"w={width}"))
+    assert result == code, output
+    if errors:
+        assert "WELL: drawn 12.000 um2, 14.000 um, xwell" in output and errors in output
+
+
+def test_unlabelled_well_fails(tmp_path):
+    code, output = run_wells(tmp_path, extra=[(NWELL, (30, 0, 32, 2))])
+    assert code == 1, output
+    assert "(30.000, 0.000) to (32.000, 2.000): n-well on no labelled net" in output
+
+
+@pytest.mark.parametrize("line, message", [
+    (".param scale=1", "cannot parse '.param scale=1'"),
+    ("xcap WELL VSS cap_cmim w=3u l=4u", "xcap is a cap_cmim"),
+    ("xbig WELL VSS ddnwpsub w=3u l=4u m=2", "xbig needs exactly w and l"),
+])
+def test_unparsable_netlist_fails(tmp_path, line, message):
+    code, output = run_wells(tmp_path, WELLS.replace("* box and well", line))
+    assert code == 2
+    assert f"core_wells.spice:2: {message}" in output
+
+
+def test_missing_netlist_fails(tmp_path):
+    code, output = run(draw(tmp_path, RING), wells=tmp_path / "absent.spice")
+    assert code == 2
+    assert "cannot read" in output and "absent.spice" in output
