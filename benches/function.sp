@@ -30,59 +30,37 @@ xdut vdd 0 vboot vref ibias en sel wlpump
 
 .control
 set num_threads=1
-save v(vboot) v(en) v(vdd) v(xdut.xcore.v1) v(xdut.xcore.park)
+save v(vboot) v(en) v(vdd) v(xdut.v1) v(xdut.xcore.park)
 foreach s 0 1 2 3 4
-  save v(xdut.p{$s}) v(xdut.pb{$s})
-  save v(xdut.xcore.xs{$s}.a1) v(xdut.xcore.xs{$s}.b1) v(xdut.xcore.xs{$s}.n1)
-  save v(xdut.xcore.xs{$s}.a2) v(xdut.xcore.xs{$s}.b2) v(xdut.xcore.xs{$s}.n2)
+  save v(xdut.p{$s}) v(xdut.pb{$s}) v(xdut.well1_{$s}) v(xdut.well2_{$s})
+  save v(xdut.xcore.xs{$s}_a1) v(xdut.xcore.xs{$s}_b1) v(xdut.xcore.xs{$s}_a2) v(xdut.xcore.xs{$s}_b2)
 end
 tran 1n 2.5u 0 $&maxstep
 
+* plates, wells and phases for the device voltages and junctions
+* The plates carry the flat names of the core's extraction, xs0_a1 for the schematic's xs0.a1.
 let vboot = v(vboot)
 let en = v(en)
 let vdd = v(vdd)
-let v1 = v(xdut.xcore.v1)
+let v1 = v(xdut.v1)
 let park = v(xdut.xcore.park)
-
-* largest terminal-to-terminal voltage of the hv and lv devices
-* The lv devices all sit between VDD and VSS, so their worst pairs are the rails and the phase lines.
-let hv = 0 * vboot
-let lv = abs(vdd)
-foreach pair v1 vboot vboot-vdd
-  let d = abs({$pair})
-  let hv = (hv + d + abs(hv - d)) / 2
-end
-let forward = 0 * vboot - 10
+set columns = ( vdd v1 park )
 foreach s 0 1 2 3 4
-  let a1 = v(xdut.xcore.xs{$s}.a1)
-  let b1 = v(xdut.xcore.xs{$s}.b1)
-  let n1 = v(xdut.xcore.xs{$s}.n1)
-  let a2 = v(xdut.xcore.xs{$s}.a2)
-  let b2 = v(xdut.xcore.xs{$s}.b2)
-  let n2 = v(xdut.xcore.xs{$s}.n2)
-  let p = v(xdut.p{$s})
-  let pb = v(xdut.pb{$s})
-  foreach pair a1 b1 a2 b2 a1-b1 a1-vdd b1-vdd v1-a1 v1-b1 v1-n1 a1-n1 b1-n1 n1 a2-b2 a2-v1 b2-v1 vboot-a2 vboot-b2 vboot-n2 a2-n2 b2-n2 n2
-    let d = abs({$pair})
-    let hv = (hv + d + abs(hv - d)) / 2
-  end
-  foreach pair p pb p-vdd pb-vdd
-    let d = abs({$pair})
-    let lv = (lv + d + abs(lv - d)) / 2
-  end
-
-  * p+ diffusions against their shared n-well
-  foreach pair a1-n1 b1-n1 v1-n1 park-n1 a2-n2 b2-n2 vboot-n2 park-n2
-    let d = {$pair}
-    let forward = (forward + d + abs(forward - d)) / 2
-  end
+  let a1_{$s} = v(xdut.xcore.xs{$s}_a1)
+  let b1_{$s} = v(xdut.xcore.xs{$s}_b1)
+  let a2_{$s} = v(xdut.xcore.xs{$s}_a2)
+  let b2_{$s} = v(xdut.xcore.xs{$s}_b2)
+  let n1_{$s} = v(xdut.well1_{$s})
+  let n2_{$s} = v(xdut.well2_{$s})
+  let p_{$s} = v(xdut.p{$s})
+  let pb_{$s} = v(xdut.pb{$s})
+  set columns = ( $columns a1_{$s} b1_{$s} a2_{$s} b2_{$s} n1_{$s} n2_{$s} p_{$s} pb_{$s} )
 end
-let stress = 100 * (hv / 3.3 + lv / 1.65 + abs(hv / 3.3 - lv / 1.65)) / 2
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata function.txt vboot en stress forward
+wrdata function.txt vboot en $columns
 rusage all
 .endc
 .end

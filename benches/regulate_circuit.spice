@@ -5,9 +5,6 @@ rsupply supply vdd 1
 vreference reference 0 {vref}
 rreference reference vref 1k
 ibias 0 ibias {ibias}
-* EN rises after the operating point, which a running ring would leave without a solution
-venable enable 0 pwl(0 0 20n 0 21n {vdd})
-renable enable en 1k
 vselect select 0 {sel*vdd}
 rselect select sel 1k
 
@@ -17,5 +14,11 @@ iload vboot 0 {iload}
 
 xdut vdd 0 vboot vref ibias en sel wlpump
 
-* start 1 % under the target, so the first burst begins at once
-.ic v(vboot)={0.99*(2.2+0.5*sel)} v(xdut.xcore.v1)={0.99*(1.6+0.4*sel)}
+* start 1 % under the target, so the first burst begins at once after EN
+.ic v(vboot)={0.99*(2.2+0.5*sel)} v(xdut.v1)={0.99*(1.6+0.4*sel)}
+* the wells start at their stage outputs, where a part that has regulated holds them; a well left at its operating
+* point would start a parked slice's wells far below its stage outputs
+.ic v(xdut.well1_0)={0.99*(1.6+0.4*sel)} v(xdut.well1_1)={0.99*(1.6+0.4*sel)} v(xdut.well1_2)={0.99*(1.6+0.4*sel)}
++ v(xdut.well1_3)={0.99*(1.6+0.4*sel)} v(xdut.well1_4)={0.99*(1.6+0.4*sel)}
+.ic v(xdut.well2_0)={0.99*(2.2+0.5*sel)} v(xdut.well2_1)={0.99*(2.2+0.5*sel)} v(xdut.well2_2)={0.99*(2.2+0.5*sel)}
++ v(xdut.well2_3)={0.99*(2.2+0.5*sel)} v(xdut.well2_4)={0.99*(2.2+0.5*sel)}

@@ -62,7 +62,7 @@ First review
      - With EN low the ring lost its bias and restarted from an arbitrary pattern.
      - minor
      - The IBIAS diode and NBIAS stay alive with EN low.
-     - function bench, which starts with EN low for 1 us; comparator bench
+     - function bench, whose EN is low only for its first 20 ns; enable bench, whose EN is low for 0.8 us under 200 uA; comparator bench
      - comparator bench: NBIAS moves by less than 0.4 mV with EN low at the three corners. Whole circuit: row function in the results table of the README.
    * - DR-9
      - The offset budget left out the divider.
@@ -196,3 +196,85 @@ Review of the repairs
      - Wrong for three free capacitors: with the tap switch closed the middle capacitor sets the ratio and with it open the middle and bottom in series do, so both ranges balance; the top capacitor then sets the residual on the high side (DR-14).
      - divider bench
      - tap_ramp met in both ranges at the three corners and the crossings.
+
+Review of the corners and the drawn core
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 18 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - DR-17
+     - EN taken low for 1 us under 200 uA and high again took the p+ plates 448 mV (tt, SEL high) and 632 mV (ff_hot, SEL low) above their wells, in a sequence that no bench made; the input switches' n+ drains dipped 0.58 V into their p-wells on every packet at ff_hot with SEL low, and the plates rest on that junction while parked.
+     - major
+     - The enable bench (EN low for 0.8 us under 200 uA, VBOOT drooped by 36 to 48 %, EN high again) with project rows on the return to the band, the peak after EN, the rating and the junctions. ``well_forward_mv`` covers every junction that can inject into the substrate, p+ against its n-well and n+ in the substrate, and ``pwell_dip_mv`` is printed in every whole-circuit deck; the p-wells stay tied to their deep n-wells. Four rest schemes were simulated (see the note on junctions at mode changes); none was kept, because a single plate rest level cannot keep both the rising plate under its well and the falling plate above the substrate while the wells rest at VDD.
+     - enable bench; rows enable_back, enable_overshoot, well_forward_enable and rating_enable; figure pwell_dip_mv of every whole-circuit bench
+     - RESULT_DR17
+   * - DR-18
+     - Only the function bench computed the device voltages and junctions, so the regulate runs, where the plates swing hardest and the wells idle longest, were never judged; a plate-rest device's drain was expected to pass its rating on the first packets after a long idle at ff_hot.
+     - major
+     - Every whole-circuit deck saves the plates, wells, phases, V1 and PARK of the five slices, and ``measure/junctions.py`` computes ``stress_pct``, ``well_forward_mv`` and ``pwell_dip_mv`` from them. Project rows rating_regulate, well_forward_regulate, rating_enable and well_forward_enable hold the same limits as the rows on the function bench. The regulate decks start with the wells at their stage outputs, and their junctions are judged from the settling time on.
+     - rows rating_regulate and well_forward_regulate at the three corners, both ranges and both loads
+     - RESULT_DR18
+   * - DR-19
+     - The pump_core configuration failed LVS and extraction on the kit's isolation box, so its three rows had no figure and the whole-circuit benches simulated the schematic with typed-in wire loads.
+     - critical
+     - pump_core holds only what Magic extracts, with V1 and its ten n-wells as ports labelled in the layout; the schematic-only cell core_wells carries the ten boxes and the eleven n-well junctions; ``make rules`` holds both to the GDS; ``layout/fingers.py`` joins the fingers of Magic's extraction (see the note on the extracted pump core); pump_core has its layout key in the whole-pump configuration.
+     - ``signoff run signoff/pump_core.toml`` (DRC, LVS, extraction, rows core_output, core_margin_high and core_margin_low); ``make rules``; every whole-circuit bench
+     - RESULT_DR19
+   * - DR-21
+     - The 200 uA window cut bursts at both ends and the no-load window was the first cycle after start-up.
+     - minor
+     - Under load the window runs from the first burst end after 0.3 us to the last burst end; with no load it is the last whole burst cycle within 18 us (see the note on the regulate burst window). A test record whose fixed window would cut a burst is among the measurement's tests.
+     - regulate bench; ``tests/test_regulate.py``
+     - RESULT_DR21
+   * - DR-22
+     - Comments and documents stated what the runs did not show.
+     - minor
+     - Corrected from the runs: the reservoir cuts the overshoot by a third; the plates rest 0.55 to 0.61 V below their stage inputs, on the p-well junction; EN is low for the function bench's first 20 ns; the selector width comment gives the well-lag figures; the divider switch is 234 Ohm at ss_cold and moves the tap ratio by 0.02 %.
+     - ``circuits/pump_core.spice``, ``circuits/divider.py``, this table
+     - The divider switch's resistance is from a dc operating point of the kit's model at ss, -40 C and a 1.08 V gate (164 Ohm at ff, 125 C, 1.32 V).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 18 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R-6
+     - A p-well switched to the lower plate would be lifted above its deep n-well on each rising edge, into a vertical PNP to the substrate.
+     - major
+     - Each p-well stays tied to its deep n-well at the stage input, as drawn and as core_wells holds it; ``make rules`` checks the nets of each box.
+     - ``make rules``; figure pwell_dip_mv
+     - The boxes' p-well and deep n-well nets match core_wells in the GDS. The n+ dip into the p-well is printed by every whole-circuit deck and explained in the note on junctions at mode changes.
+   * - R-7
+     - With the p-well switched, no rest level would hold it.
+     - minor
+     - Moot with the p-well on the stage input; the n-wells keep their PARK-fed ties to VDD while parked.
+     - function and enable benches
+     - No p-well is switched.
+   * - R-8
+     - core_wells needs the deep n-wells' nets, and nothing checked that a box sits on the right one.
+     - major
+     - core_wells has VDD, VSS, V1 and the n-well nets as ports, pump_core one port for each drawn net, and ``layout/rules.py`` traces the net of each box's contacts and each n-well with klayout.db's connectivity and compares count, size, nets, area and perimeter, with tests on small drawn cases.
+     - ``make rules``; ``tests/test_rules.py``
+     - ``make rules``: 10 boxes against 10 instances and 11 n-wells on their nets within 0.0 %, no violation.
+   * - R-9
+     - An EN-low segment inside the function bench would break its own windows.
+     - minor
+     - The mode change is a bench of its own, enable, with its own windows; the function bench is unchanged.
+     - enable bench
+     - RESULT_R9

@@ -1,6 +1,6 @@
 import numpy as np
 
-from measure import bands
+from measure import bands, junctions
 from measure.waveform import MeasureError, crossings, time_mean, window
 
 AVERAGE = 0.5e-6
@@ -35,8 +35,9 @@ def recovery_time(time, vboot, target, step):
     return float(bands.band_crossings(t, v, target)[-1] - step), True
 
 
-def measure(time, vboot, en, stress, forward, vdd, target, step):
-    enable = enable_time(time, en, vdd)
+def measure(waves, vdd, target, step):
+    time, vboot = waves["time"], waves["vboot"]
+    enable = enable_time(time, waves["en"], vdd)
     if not enable < step < time[-1]:
         raise MeasureError(f"step at {step:g} s does not lie between EN at {enable:g} s and the end at {time[-1]:g} s")
 
@@ -57,8 +58,7 @@ def measure(time, vboot, en, stress, forward, vdd, target, step):
     peak_pct = (running.max() / target - 1) * 100
 
     # devices
-    stress_pct = float(np.max(stress))
-    forward_mv = float(np.max(forward)) * 1e3
+    devices = junctions.figures(waves)
 
     works = (
         settled is not None
@@ -67,14 +67,15 @@ def measure(time, vboot, en, stress, forward, vdd, target, step):
         and bands.inside(pre, target)
         and bands.inside(post, target)
         and recover_us <= RECOVER_LIMIT_US
-        and forward_mv <= FORWARD_LIMIT_MV
+        and devices["well_forward_mv"] <= FORWARD_LIMIT_MV
     )
     figures = {} if start_us is None else {"t_start_us": start_us}
     figures.update({
         "droop_mv": droop_mv,
         "recover_us": recover_us,
-        "stress_pct": stress_pct,
-        "well_forward_mv": forward_mv,
+        "stress_pct": devices["stress_pct"],
+        "well_forward_mv": devices["well_forward_mv"],
+        "pwell_dip_mv": devices["pwell_dip_mv"],
         "vboot_pre_v": pre,
         "vboot_post_v": post,
         "vboot_peak_pct": peak_pct,
@@ -87,11 +88,8 @@ def main():
     parser = bands.Arguments(prog="measure.function")
     parser.add_argument("--step", type=float, required=True, help="time of the load step, s")
     step = parser.parse_args().step
-    waves = bands.waveforms("function.txt", ["vboot", "en", "stress", "forward"])
-    return measure(
-        waves["time"], waves["vboot"], waves["en"], waves["stress"], waves["forward"],
-        bands.supply(), bands.selected_target(), step,
-    )
+    waves = bands.waveforms("function.txt", ["vboot", "en", *junctions.COLUMNS])
+    return measure(waves, bands.supply(), bands.selected_target(), step)
 
 
 if __name__ == "__main__":

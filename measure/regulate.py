@@ -1,18 +1,22 @@
-from measure import bands
+from measure import bands, junctions
 from measure.waveform import MeasureError, crossings, time_mean, window
 
 
 QUIET = 0.2e-6
+# At 200 uA VBOOT loses its ripple of 44 to 91 mV at about 1.3 mV/ns between bursts, so RUN stays low for only some
+# 30 to 70 ns (50 ns in the model). There a burst ends at a fall after which RUN stays low for LOADED_QUIET, which is
+# still longer than the comparator's chatter of a few ns.
+LOADED_QUIET = 10e-9
 
 
-def burst_ends(time, run, vdd):
-    """Falls of RUN after which it stays low for QUIET or to the end; the comparator may chatter as a burst ends."""
+def burst_ends(time, run, vdd, quiet=QUIET):
+    """Falls of RUN after which it stays low for quiet or to the end; the comparator may chatter as a burst ends."""
     falls = crossings(time, run, vdd / 2, "fall")
     rises = crossings(time, run, vdd / 2, "rise")
     ends = []
     for fall in falls:
         later = rises[rises > fall]
-        if len(later) == 0 or later[0] - fall >= QUIET:
+        if len(later) == 0 or later[0] - fall >= quiet:
             ends.append(float(fall))
     return ends
 
@@ -25,13 +29,21 @@ def burst_window(time, run, vdd):
     return ends[-2], ends[-1]
 
 
+def loaded_window(time, run, vdd, settle):
+    """The whole burst cycles from the first burst end at or after settle to the last burst end of the record."""
+    ends = [end for end in burst_ends(time, run, vdd, LOADED_QUIET) if end >= settle]
+    if len(ends) < 2:
+        raise MeasureError(f"{len(ends)} bursts end after {settle:g} s, fewer than the 2 that bound a cycle")
+    return ends[0], ends[-1]
+
+
 def measure(time, vboot, idd, run, vdd, target, load_current, settle):
     if load_current < 0:
         raise MeasureError(f"load current {load_current:g} A is negative")
     if not time[0] <= settle < time[-1]:
         raise MeasureError(f"settle time {settle:g} s lies outside the record")
     if load_current > 0:
-        start, stop = settle, time[-1]
+        start, stop = loaded_window(time, run, vdd, settle)
     else:
         start, stop = burst_window(time, run, vdd)
 
@@ -55,13 +67,17 @@ def measure(time, vboot, idd, run, vdd, target, load_current, settle):
 
 def main():
     parser = bands.Arguments(prog="measure.regulate")
-    parser.add_argument("--settle", type=float, required=True, help="start of the window under load, s; without load the window is the last whole burst cycle")
+    parser.add_argument("--settle", type=float, required=True, help="under load the window runs from the first burst end after this time to the last, s; without load it is the last whole burst cycle")
     settle = parser.parse_args().settle
-    waves = bands.waveforms("regulate.txt", ["vboot", "idd", "run"])
-    return measure(
+    waves = bands.waveforms("regulate.txt", ["vboot", "idd", "run", *junctions.COLUMNS])
+    figures = measure(
         waves["time"], waves["vboot"], waves["idd"], waves["run"],
         bands.supply(), bands.selected_target(), bands.setting("SIGNOFF_ILOAD"), settle,
     )
+    # The decks start from an initial condition on VBOOT and V1 that leaves the plates and wells where no part would
+    # have them, so the junctions are judged from the settle time on; the start from rest is the function bench's.
+    figures.update(junctions.figures(waves, settle))
+    return figures
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from junction_records import NODES, QUIET_DIP_MV, QUIET_STRESS_PCT, quiet, write
 from measure import bands, function
 from measure.waveform import MeasureError
 
@@ -15,22 +16,24 @@ ENABLE_US = 1.005
 SETTLED = [(0, 1.1), (1, 1.1), (3, 2.7)]
 
 
-def record(rail, stress=((0, 40.0),), forward=((0, 0.1),), end_us=9.0, en=((0, 0.0), (1.0, 0.0), (1.01, VDD))):
-    """Piecewise-linear waves on a grid that holds every knot, times in us."""
-    knots = [t for wave in (rail, stress, forward, en) for t, _ in wave]
+def record(rail, end_us=9.0, en=((0, 0.0), (1.0, 0.0), (1.01, VDD)), nodes=None):
+    """Piecewise-linear waves on a grid that holds every knot, times in us; junction nodes at rest but those given."""
+    nodes = nodes or {}
+    knots = [t for wave in (rail, en, *nodes.values()) for t, _ in wave]
     time_us = np.union1d(np.linspace(0, end_us, int(round(end_us * 1000)) + 1), [t for t in knots if t <= end_us])
 
     def wave(points):
         t, v = zip(*points)
         return np.interp(time_us, t, v)
 
-    return {"time": time_us * 1e-6, "vboot": wave(rail), "en": wave(en), "stress": wave(stress), "forward": wave(forward)}
+    waves = quiet(time_us)
+    waves.update({name: wave(points) for name, points in nodes.items()})
+    waves.update({"time": time_us * 1e-6, "vboot": wave(rail), "en": wave(en)})
+    return waves
 
 
 def measure(waves, target=2.7, step_us=6.0):
-    return function.measure(
-        waves["time"], waves["vboot"], waves["en"], waves["stress"], waves["forward"], VDD, target, step_us * 1e-6
-    )
+    return function.measure(waves, VDD, target, step_us * 1e-6)
 
 
 def dip(start, depth, level=2.7):
@@ -214,19 +217,41 @@ def test_short_record_fails_on_mean_at_end():
 # devices
 
 
-@pytest.mark.parametrize("peaks", [(70.0, 95.0), (95.0, 70.0)])
-def test_stress_takes_largest(peaks):
-    stress = [(0, 40.0), (2, peaks[0]), (3, 40.0), (6.5, peaks[1]), (7, 40.0)]
-    figures = measure(record(SETTLED + [(9, 2.7)], stress=stress))
-    assert figures["stress_pct"] == pytest.approx(95.0)
+def test_device_figures_at_rest():
+    figures = measure(record(SETTLED + [(9, 2.7)]))
+    assert figures["stress_pct"] == pytest.approx(QUIET_STRESS_PCT)
+    assert figures["well_forward_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["pwell_dip_mv"] == pytest.approx(QUIET_DIP_MV)
+    assert figures["works"] == 1.0
+
+
+def test_stress_from_junctions():
+    # the well of stage 2 of slice 3 at 3.5 V for a moment at 6.5 us
+    nodes = {"n2_3": [(0, 3.0), (6.4, 3.0), (6.5, 3.5), (6.6, 3.0)]}
+    figures = measure(record(SETTLED + [(9, 2.7)], nodes=nodes))
+    assert figures["stress_pct"] == pytest.approx(100 * 3.5 / 3.3)
+    assert figures["works"] == 1.0
 
 
 @pytest.mark.parametrize("peaks, works", [((0.25, 0.12), 1.0), ((0.12, 0.25), 1.0), ((0.12, 0.35), 0.0), ((0.35, 0.12), 0.0)])
 def test_well_forward_takes_largest(peaks, works):
-    forward = [(0, 0.0), (2, peaks[0]), (3, 0.0), (6.5, peaks[1]), (7, 0.0)]
-    figures = measure(record(SETTLED + [(9, 2.7)], forward=forward))
+    # A1 of slice 0 over its well at 2 us, PARK under ground at 6.5 us
+    nodes = {
+        "a1_0": [(0, 1.5), (1.9, 1.5), (2, 2.0 + peaks[0]), (3, 1.5)],
+        "park": [(0, 0.0), (6.4, 0.0), (6.5, -peaks[1]), (7, 0.0)],
+    }
+    figures = measure(record(SETTLED + [(9, 2.7)], nodes=nodes))
     assert figures["well_forward_mv"] == pytest.approx(max(peaks) * 1e3)
     assert figures["works"] == works
+
+
+def test_pwell_dip_is_reported_but_not_judged():
+    # B1 of slice 4 0.4 V under VDD, its p-well, at 4 us
+    nodes = {"b1_4": [(0, 1.5), (3.9, 1.5), (4, 0.8), (4.1, 1.5)]}
+    figures = measure(record(SETTLED + [(9, 2.7)], nodes=nodes))
+    assert figures["pwell_dip_mv"] == pytest.approx(400.0)
+    assert figures["well_forward_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["works"] == 1.0
 
 
 # missing events
@@ -246,10 +271,11 @@ def test_step_outside_record(step_us):
 # script
 
 
-def write(folder, waves, columns=("time", "vboot", "en", "stress", "forward")):
-    rows = np.column_stack([waves[name] for name in columns])
-    text = " ".join(columns) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n"
-    (folder / "function.txt").write_text(text)
+COLUMNS = ("time", "vboot", "en", *NODES)
+
+
+def write_function(folder, waves, columns=COLUMNS):
+    write(folder / "function.txt", waves, columns)
 
 
 def script(folder, arguments=("--step", "6e-6"), **settings):
@@ -264,29 +290,35 @@ def script(folder, arguments=("--step", "6e-6"), **settings):
 
 
 def test_script_prints_figures(tmp_path):
-    write(tmp_path, record(SETTLED + dip(6.0, 0.3) + [(9, 2.7)], forward=((0, 0.0), (4, 0.2), (9, 0.0))))
+    nodes = {"park": [(0, 0.0), (4, -0.2), (9, 0.0)], "a2_2": [(0, 2.0), (5, 1.85), (5.5, 2.0)]}
+    write_function(tmp_path, record(SETTLED + dip(6.0, 0.3) + [(9, 2.7)], nodes=nodes))
     result = script(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = {name: float(number) for name, number in (line.split(" = ") for line in result.stdout.splitlines())}
-    assert list(figures) == ["t_start_us", "droop_mv", "recover_us", "stress_pct", "well_forward_mv", "vboot_pre_v", "vboot_post_v", "vboot_peak_pct", "works"]
+    assert list(figures) == [
+        "t_start_us", "droop_mv", "recover_us", "stress_pct", "well_forward_mv", "pwell_dip_mv",
+        "vboot_pre_v", "vboot_post_v", "vboot_peak_pct", "works",
+    ]
     assert figures["t_start_us"] == pytest.approx(2.83125 - ENABLE_US, abs=1e-5)
     assert figures["droop_mv"] == pytest.approx(300.0, rel=1e-5)
     assert figures["recover_us"] == pytest.approx(0.64, abs=1e-5)
-    assert figures["stress_pct"] == pytest.approx(40.0)
-    assert figures["well_forward_mv"] == pytest.approx(200.0)
+    # PARK at -0.2 V lies 3.2 V under the wells of stage 2
+    assert figures["stress_pct"] == pytest.approx(100 * 3.2 / 3.3, rel=1e-5)
+    assert figures["well_forward_mv"] == pytest.approx(200.0, rel=1e-5)
+    assert figures["pwell_dip_mv"] == pytest.approx(50.0, rel=1e-5)
     assert figures["vboot_pre_v"] == pytest.approx(2.7)
     assert figures["works"] == 1.0
 
 
 def test_script_reads_sel_low(tmp_path):
-    write(tmp_path, record(SETTLED + [(9, 2.7)]))
+    write_function(tmp_path, record(SETTLED + [(9, 2.7)]))
     result = script(tmp_path, SIGNOFF_SEL="0.0")
     assert result.returncode == 0, result.stderr
     assert "works = 0\n" in result.stdout
 
 
 def garble(folder):
-    write(folder, record(SETTLED + [(9, 2.7)]))
+    write_function(folder, record(SETTLED + [(9, 2.7)]))
     path = folder / "function.txt"
     lines = path.read_text().splitlines()
     lines[5] = lines[5].replace("e", "x", 1)
@@ -298,7 +330,7 @@ def garble(folder):
     [
         ("none", ("--step", "6e-6"), {}),
         ("garbled", ("--step", "6e-6"), {}),
-        ("no forward", ("--step", "6e-6"), {}),
+        ("no junction", ("--step", "6e-6"), {}),
         ("good", ("--step", "6e-6"), {"SIGNOFF_SEL": None}),
         ("good", ("--step", "6e-6"), {"SIGNOFF_VDD": None}),
         ("good", ("--step", "6e-6"), {"SIGNOFF_DIR": None}),
@@ -312,12 +344,12 @@ def garble(folder):
 def test_script_fails_with_one_line(tmp_path, prepare, arguments, settings):
     if prepare == "garbled":
         garble(tmp_path)
-    elif prepare == "no forward":
-        write(tmp_path, record(SETTLED + [(9, 2.7)]), ("time", "vboot", "en", "stress"))
+    elif prepare == "no junction":
+        write_function(tmp_path, record(SETTLED + [(9, 2.7)]), [column for column in COLUMNS if column != "n2_4"])
     elif prepare == "good":
-        write(tmp_path, record(SETTLED + [(9, 2.7)]))
+        write_function(tmp_path, record(SETTLED + [(9, 2.7)]))
     elif prepare == "no enable":
-        write(tmp_path, record(SETTLED + [(9, 2.7)], en=((0, 0.0), (9, 0.0))))
+        write_function(tmp_path, record(SETTLED + [(9, 2.7)], en=((0, 0.0), (9, 0.0))))
     result = script(tmp_path, arguments, **settings)
     assert result.returncode != 0
     assert result.stdout == ""

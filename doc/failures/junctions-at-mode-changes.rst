@@ -1,0 +1,52 @@
+Junctions at mode changes
+=========================
+
+Only the function bench used to compute the device voltages and the forward bias of the p+ diffusions against their n-wells, and no bench took EN low and high again under load. Every whole-circuit deck now saves the plates, wells, phases, V1 and PARK of all five slices, and ``measure/junctions.py`` computes three figures from them: ``stress_pct``, ``well_forward_mv`` over every junction of the core that can inject into the substrate (each p+ diffusion against its n-well, and each n+ diffusion in the substrate against ground), and ``pwell_dip_mv``, the forward bias of the input switches' n+ drains against their isolated p-wells. The new enable bench regulates at 200 uA for 0.3 us, holds EN low for 0.8 us, by which VBOOT has drooped by 38 to 45 %, and raises EN again.
+
+On the extracted core (``signoff sim``, before any change below) the junction figures missed the 300 mV limit where a stage restarts with its well at the stage output:
+
+- the first burst after an idle at no load, ff_hot, SEL low: a stage-1 plate 543 mV above its well, 1.2 us after the start;
+- EN high again under load: 348 mV at tt with SEL high and 551 mV at ff_hot with SEL low, a stage-2 plate above its well on the first edge;
+- the function bench at ff_hot with SEL low: 364 mV on the first burst after the start-up overshoot.
+
+While a slice is frozen its high plate shares its charge with the stage output through the output switch and ends at the stage output, and the well, which follows the higher plate, ends there too. The low plate rests at the stage input, and on the first rising edge it climbs a whole plate swing above that, 1.3 V at ff_hot against a stage gain of 0.39 V with SEL low. Its selector, gated by the falling plate, conducts only once the plates are a threshold apart, so the well has some 0.9 V to make up behind a plate that rises in about 0.4 ns. In steady running at 200 uA the figure is 168 mV at tt with SEL high and 322 mV at ff_hot with SEL low.
+
+The attempts below were run with ``signoff sim`` on copies of the project, on the extracted core, with the figure ``well_forward_mv``. Wider selectors were simulated by widening the selectors of the extraction (its junction areas scaled with them), since the drawn wells do not hold 6 um devices; the plate pull-downs were taken out of both the schematic and the extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - function, tt, SEL high
+     - function, ff_hot, SEL low
+     - enable, tt, SEL high
+     - enable, ff_hot, SEL low
+     - regulate, no load, ff_hot, SEL low
+   * - as built: 2 um selectors, plates pulled down while parked
+     - 230 mV
+     - 364 mV
+     - 348 mV
+     - 551 mV
+     - 543 mV
+   * - 6 um selectors
+     -
+     -
+     - 330 mV
+     - 501 mV
+     - 494 mV
+   * - no plate pull-downs, so that the plates rest at the stage inputs and no junction is forward-biased while parked
+     - 390 mV
+     - 501 mV
+     - 364 mV
+     - 565 mV
+     - 548 mV
+   * - both
+     - 388 mV
+     - 479 mV
+     -
+     - 522 mV
+     - 492 mV
+
+None was kept. The wider selectors take some 50 mV off, which the note on the pump core well lag had also found, and cost VBOOT at ss_cold. Without the plate pull-downs the plates rest at their stage inputs, which the plan asks for, but the first edges from rest then take the stage-1 plates 390 and 501 mV above their wells, against 230 and 364 mV for the worst junction with them. So the plates still rest on the p-well junction of their input switches while the pump is disabled, and the rows well_forward, well_forward_regulate and well_forward_enable stay open where they miss. A stage restarting from its output needs a well that is lifted ahead of the rising plate rather than behind it, from a node above the plates' peak (a small auxiliary pump for the wells) or through a clamp that conducts below the p+ junction; neither has been tried.
+
+The n+ drains of the input switches dip below their p-wells on every packet: 489 mV in stage 1 and 599 mV in stage 2 at ff_hot, SEL low and 200 uA. The plan had expected a dip of one packet's step, 0.07 to 0.12 V. In regulation the stage is overdriven: its gain is 0.42 V (stage 1) and 0.47 V (stage 2) against a plate swing of about 1.3 V, so each high plate gives up charge until it reaches the stage output, and when its bottom plate falls it lands the swing less the gain, some 0.8 V, below the stage input. The input switch, whose gate is the opposite plate rising at the same moment, and the junction then return it to the stage input. P and PB cross near mid-supply and the dip comes on every packet, not only on a freeze or resume edge, so neither the phases' overlap nor the freeze causes it, and the top-plate parasitics lower the swing rather than raise it. The junction is the emitter of a vertical NPN whose base, the p-well, and collector, the deep n-well, are both tied to the stage input, so its current flows from the stage input into the plate as the switch's own current does, and none reaches the substrate. Only a smaller swing at the strong corners would reduce it, at the cost of the ss_cold margin, so it is reported, not mended.
