@@ -52,48 +52,50 @@ corners                             tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the schematic, with the wire loads that Magic extracted from the drawn pump core, in the sign-off run ``signoff run signoff/pump.toml`` of revision 62ee061; the sign-off run of 5178682, whose circuits are the same, gave the same figures. Minimum and maximum are taken over the three corners and, where the row names no range, both ranges; typical is tt. No figure comes from the extracted layout (see Open items).
+Every figure in this table comes from the sign-off run ``signoff run signoff/pump.toml`` that ``.ci/run`` made on a clean clone of revision a56d9d9. The whole-circuit figures simulate Magic's extraction of the drawn pump core, with ``core_wells`` and the other blocks as schematics; the offset, tap and comparator figures come from the schematics of the divider and comparator. Minimum and maximum are taken over the three corners and, where the row names no range, both ranges and loads; typical is tt. Figures that miss their limit stand in ``signoff/pending`` (see Open items).
 
 ==================================================== ============== ====== ===== ===== =======================
 Row and conditions                                   Limit          Min    Typ   Max   Where min and max are
 ==================================================== ============== ====== ===== ===== =======================
-mean VBOOT error, 200 uA, SEL low (%)                -5 to 5        -0.137 0.325 0.479 ss_cold, ff_hot
-mean VBOOT error, 200 uA, SEL high (%)               -5 to 5        -0.226 0.166 0.177 ss_cold, ff_hot
-mean VBOOT error, no load, SEL low (%)               -5 to 5        0.720  1.01  1.50  ss_cold, ff_hot
-mean VBOOT error, no load, SEL high (%)              -5 to 5        0.696  1.02  1.35  ss_cold, ff_hot
-mean VBOOT error with 3-sigma offset, worst case (%) at most 5                   3.27  goal of the run
+mean VBOOT error, 200 uA, SEL low (%)                -5 to 5        -0.106 0.359 0.468 ss_cold, ff_hot
+mean VBOOT error, 200 uA, SEL high (%)               -5 to 5        -0.149 0.237 0.237 ss_cold, tt
+mean VBOOT error, no load, SEL low (%)               -5 to 5        0.274  0.672 1.42  ss_cold, ff_hot
+mean VBOOT error, no load, SEL high (%)              -5 to 5        0.225  0.725 1.33  ss_cold, ff_hot
+mean VBOOT error with 3-sigma offset, worst case (%) at most 5                   3.19  goal of the run
 offset sigma, output-referred, SEL low (%)           at most 1.667         0.571       tt, 30 samples
 offset sigma, output-referred, SEL high (%)          at most 1.667         0.587       tt, 30 samples
-ripple, 200 uA, SEL low (mV)                         at most 100    44.4   65.9  88.1  ss_cold, ff_hot
-ripple, 200 uA, SEL high (mV)                        at most 100    45.4   62.9  91.4  ss_cold, ff_hot
-ripple, 200 uA, stretch (mV)                         at most 50     44.4         91.4  missed at tt and ff_hot
-start-up, EN to within 5 % of 2.7 V (us)             at most 5      0.159  0.284 0.738 ff_hot, ss_cold
-droop, 10 to 200 uA step in 10 ns, SEL high (mV)     at most 120    30.2   36.2  49.7  ss_cold, ff_hot
-overshoot after EN, both ranges (%)                  at most 5      -0.357       2.29  ss_cold, ff_hot
-standby supply current, no load (uA)                 at most 40     8.91   10.6  18.9  ss_cold, ff_hot
-supply power, 200 uA, SEL low, tt (mW)               at most 1.8           0.873
-efficiency, 200 uA, SEL low, tt, stretch (%)         at least 45           50.5
-device voltage over its kit rating (%)               at most 100    76.6         91.9  ss_cold, ff_hot
-well forward bias of a p+ diffusion (mV)             at most 300    154          350   ss_cold, ff_hot (unmet)
+ripple, 200 uA, SEL low (mV)                         at most 100    44.6   66.1  85.1  ss_cold, ff_hot
+ripple, 200 uA, SEL high (mV)                        at most 100    43.5   65.2  87.5  ss_cold, ff_hot
+ripple, 200 uA, stretch (mV)                         at most 50     43.5         87.5  missed at tt and ff_hot
+start-up, EN to within 5 % of 2.7 V (us)             at most 5      0.154  0.268 0.670 ff_hot, ss_cold
+droop, 10 to 200 uA step in 10 ns, SEL high (mV)     at most 120    26.7   39.9  39.9  ff_hot, tt
+overshoot after EN, both ranges (%)                  at most 5      -0.269       2.17  ss_cold, ff_hot
+back in band after EN low under 200 uA (us)          at most 2      0.083        0.592 ff_hot, ss_cold
+overshoot after EN low under 200 uA (%)              at most 5      0.281        2.05  ss_cold, ff_hot
+standby supply current, no load (uA)                 at most 40     10.3         19.0  ss_cold, ff_hot
+supply power, 200 uA, SEL low, tt (mW)               at most 1.8           0.887
+efficiency, 200 uA, SEL low, tt, stretch (%)         at least 45           49.8
+device voltage over its kit rating (%)               at most 100    74.0         101.9 ss_cold, ff_hot (unmet)
+forward bias of a junction into the substrate (mV)   at most 300    101          551   ss_cold, ff_hot (unmet)
 divider tap error on start-up ramps (%)              at least -0.25 -0.094 0.056 0.305 ff_hot
 comparator idle current (uA)                         at most 8      5.07   6.10  7.81  ss_cold, ff_hot
-model agreement, mean VBOOT at 200 uA (mV)           at most 30     4.51   5.28  8.50  ss_cold, ff_hot
+model agreement, mean VBOOT at 200 uA (mV)           at most 30     4.48   4.95  10.2  ss_cold, ff_hot
 ==================================================== ============== ====== ===== ===== =======================
 
-The pump starts, regulates and recovers from the load step (the row function) at every corner in both ranges except ff_hot with SEL low, where the first burst after an idle forward-biases a p+ drain against its well by 350 mV.
+The device voltage and the junction rows are judged on every whole-circuit bench: the function bench from rest, the regulate benches from their settling time on, and the enable bench from EN's fall on. The pump starts, regulates and recovers from the load step (the row function) at tt in both ranges and at ff_hot with SEL high; at ss_cold and at ff_hot with SEL low only its junction figure misses. Forward bias beyond 300 mV comes where a stage restarts with its well at the stage output, after an idle or when EN rises again under load, and at ss_cold on the first edges from rest, where a falling plate takes the drain of its rest device below the substrate. The input switches' n+ drains dip below their p-wells by up to 608 mV on each packet at ff_hot (``pwell_dip_mv``); that junction's current stays between the stage input and the plate.
 
 Supply current and decoupling
 -----------------------------
 
-The figures come from the same sign-off run, on the schematic, with VDD fed through 1 Ohm.
+The figures come from the same sign-off run, on the extracted core, with VDD fed through 1 Ohm.
 
 ========================================= ============ ============ ============
 Supply current                            tt           ss_cold      ff_hot
 ========================================= ============ ============ ============
-mean at 200 uA, SEL low / high (uA)       728 / 867    990 / 1161   720 / 776
-peak at 200 uA, SEL low / high (mA)       7.73 / 6.93  4.03 / 3.77  10.8 / 10.2
-RUN's duty at 200 uA, SEL low / high (%)  16.4 / 19.7  46.3 / 54.4  11.1 / 14.8
-standby, SEL low / high (uA)              10.6 / 10.6  8.91 / 9.03  18.4 / 18.9
+mean at 200 uA, SEL low / high (uA)       739 / 797    906 / 1041   704 / 753
+peak at 200 uA, SEL low / high (mA)       7.82 / 6.60  3.99 / 3.63  12.0 / 9.99
+RUN's duty at 200 uA, SEL low / high (%)  16.7 / 17.5  41.5 / 46.7  9.57 / 12.6
+standby, SEL low / high (uA)              11.8 / 11.6  10.3 / 11.0  18.5 / 19.0
 ========================================= ============ ============ ============
 
 The macro carries 200 pF of thick-oxide MOS capacitance between VDD and VSS, sized from the charge of one clock edge of the phase drivers (about 5.4 pC) to keep the dip at each edge near 27 mV; its gate current is counted in the standby figure.
@@ -101,26 +103,30 @@ The macro carries 200 pF of thick-oxide MOS capacitance between VDD and VSS, siz
 Area
 ----
 
-Only the pump core is drawn. Its layout (``make layout``) covers 171,250 um2 with the five slices, their isolation boxes, the six reservoir units and room for two more; it passes the kit's DRC and the project's own LU.b and wide-line spacing check in the sign-off run of 62ee061. The divider, comparator, ring oscillator and phase generators are not drawn.
+Only the pump core is drawn. Its layout (``make layout``) covers 171,250 um2 with the five slices, their isolation boxes, the six reservoir units and room for two more. In the sign-off run of a56d9d9 it passes the kit's DRC, LVS against ``circuits/pump_core.spice`` and extraction, and the project's own LU.b, wide-line spacing and ``core_wells`` check. The isolation boxes and the n-well junctions, which Magic does not extract, are in ``circuits/core_wells.spice``, whose boxes and wells ``make rules`` holds equal to the GDS. The divider, comparator, ring oscillator and phase generators are not drawn.
 
 .. image:: plots/pump_core_layout.png
 
 Curves
 ------
 
-Start-up in both ranges at tt, from the function bench of the same sign-off run (schematic):
+Start-up in both ranges at tt, from the function bench of the same sign-off run (extracted core):
 
 .. image:: plots/startup.png
 
-The load step from 10 to 200 uA at each corner with SEL high (schematic, same run):
+The load step from 10 to 200 uA at each corner with SEL high (extracted core, same run):
 
 .. image:: plots/load_step.png
 
-Ripple at 200 uA with SEL high (schematic, same run):
+Ripple at 200 uA with SEL high (extracted core, same run):
 
 .. image:: plots/ripple.png
 
-Mean VBOOT and efficiency against load current at tt, from ``make curves`` on revision 62ee061 (schematic, the regulate bench at 0, 50, 100, 150 and 200 uA):
+EN low for 0.8 us under 200 uA and high again at each corner with SEL high, from the enable bench (extracted core, same run):
+
+.. image:: plots/enable.png
+
+Mean VBOOT and efficiency against load current at tt, from ``make curves`` on revision a56d9d9 (extracted core, the regulate bench at 0, 50, 100, 150 and 200 uA):
 
 .. image:: plots/load_curve.png
 
@@ -139,25 +145,25 @@ pump               2 x slices(SEL) packets per ring period, each holding (Voc(SE
 supply             supply_idle, plus supply_running(SEL) + supply_gain(SEL) x pump current while the pump delivers
 ================== ==============================================================================================
 
-The model bench (``benches/model.py``) fits these parameters at each corner to the block benches, which it runs on the netlists that the sign-off passes it: the comparator bench for the trip points and delays, the phase bench for the ring frequency, start and freeze, a static deck for the divider and the capacitance on VBOOT, and the pump core, driven at the ring's frequency, at 3 % under and over its target for Voc and R. Voc and R are therefore a line through two points near the target, not the pump's open-circuit voltage: with SEL low at ss_cold the line gives 15.7 V and 38.5 kOhm. The bench then runs the model and a 1.3 us transistor-level regulate run at 200 uA in both ranges and compares the means of VBOOT over whole burst cycles. In the sign-off run of 62ee061 the larger difference of the two ranges was 4.51 to 8.50 mV over the three corners (limit 30 mV).
+The model bench (``benches/model.py``) fits these parameters at each corner to the block benches, which it runs on the netlists that the sign-off passes it: the comparator bench for the trip points and delays, the phase bench for the ring frequency, start and freeze, a static deck for the divider and the capacitance on VBOOT, and the pump core, driven at the ring's frequency, at 3 % under and over its target for Voc and R. Voc and R are therefore a line through two points near the target, not the pump's open-circuit voltage: with SEL low at ss_cold the line gives 15.5 V and 34.6 kOhm. The bench then runs the model and a 1.3 us transistor-level regulate run at 200 uA in both ranges and compares the means of VBOOT over whole burst cycles. In the sign-off run of a56d9d9, whose core benches and transistor runs simulate the extracted core, the larger difference of the two ranges was 4.48 to 10.2 mV over the three corners (limit 30 mV).
 
-The parameters that the model bench fitted in the sign-off run of 62ee061, from the schematic blocks:
+The parameters that the model bench fitted in that run:
 
 ========================================= ================= ================= =================
-Parameter                                 tt                ss_cold           ff_hot
+Parameter                                 tt                ss_cold           ff_hot           
 ========================================= ================= ================= =================
-trip_up / trip_down at the tap (V)        0.80193 / 0.79743 0.80193 / 0.79723 0.80103 / 0.79862
-delay_rise / delay_fall (ns)              14.5 / 5.70       13.9 / 5.49       14.8 / 6.45
-ring frequency (MHz)                      152.5             147.1             137.1
-ring_start / freeze (ns)                  4.10 / 0.72       1.92 / 0.95       2.98 / 0.60
+trip_up / trip_down at the tap (V)        0.80193 / 0.79743 0.80192 / 0.79722 0.80103 / 0.79862
+delay_rise / delay_fall (ns)              14.5 / 5.7        14 / 5.49         14.8 / 6.45      
+ring frequency (MHz)                      152.5             147.1             137.1            
+ring_start / freeze (ns)                  4.1 / 0.72        1.92 / 0.95       2.98 / 0.6       
 divider ratio, SEL low / high             0.36351 / 0.29624 0.36345 / 0.29620 0.36353 / 0.29630
-divider resistance, SEL low / high (MOhm) 3.77 / 3.41       5.47 / 4.95       2.25 / 2.04
-capacitance on VBOOT, SEL low / high (pF) 51.3 / 54.3       46.1 / 47.3       57.2 / 64.6
-Voc, SEL low / high (V)                   8.17 / 3.72       15.7 / 3.18       5.90 / 4.12
-R, SEL low / high (kOhm)                  6.93 / 1.21       38.5 / 1.53       2.63 / 1.01
-supply_idle (uA)                          8.08              7.13              14.8
-supply_running, SEL low / high (mA)       0.945 / 1.23      0.459 / 0.898     1.10 / 1.46
-supply_gain, SEL low / high               2.64 / 2.57       3.33 / 2.56       2.65 / 2.59
+divider resistance, SEL low / high (MOhm) 3.77 / 3.41       5.47 / 4.95       2.25 / 2.04      
+capacitance on VBOOT, SEL low / high (pF) 51.2 / 54.3       46 / 47.2         57.2 / 64.6      
+Voc, SEL low / high (V)                   8.64 / 3.82       15.5 / 3.26       6.16 / 4.23      
+R, SEL low / high (kOhm)                  7.07 / 1.23       34.6 / 1.57       2.71 / 1.04      
+supply_idle (uA)                          8.08              7.13              14.8             
+supply_running, SEL low / high (mA)       0.805 / 1.06      0.382 / 0.783     0.925 / 1.23     
+supply_gain, SEL low / high               2.69 / 2.63       3.28 / 2.62       2.71 / 2.65      
 ========================================= ================= ================= =================
 
 The model holds steps of at most 0.1 ns, because d_cosim delivers an output that falls inside a longer step up to a step late, and one instance per run. It leaves out the precharge devices, the peaks of supply current at each clock edge and the change of the divider's resistance with SEL, and it reads VBOOT above 3.27 V as full scale.
@@ -169,10 +175,11 @@ Long load profiles of the model (``make records``) are recorded in ``doc/records
 Open items
 ----------
 
-These rows are unmet or not judged as the specification asks, and stand in ``signoff/pending``:
+These rows are unmet or not judged as the specification asks, and stand in ``signoff/pending`` with their recorded attempts:
 
-- well_forward and function: 350 mV of forward bias at ff_hot with SEL low against 300 mV, with its recorded attempts (wider selectors, a well capacitor, slower plate edges).
-- The mean and ripple rows are judged on the schematic with the extracted wire loads, not on the extracted pump core, because the sign-off extraction cannot read the kit's isolation boxes. On the extraction of the core without its boxes the core rows are met at the three corners.
-- ripple_stretch: 91.4 mV at ff_hot, 200 uA and SEL high against 50 mV, with three recorded attempts (two faster comparators and a doubled reservoir, none kept).
-- The plan's 5 CPU minutes per whole-circuit run is met by the regulate runs and the function runs at ff_hot, not by the function runs at tt and ss_cold (4.2 to 9.0 minutes over the corners).
-- The comparator's rising-ramp delay (5.5 to 6.5 ns against the plan's 4 ns), and its falling-ramp delay at three crossings of the corners (17.0 to 19.9 ns against 15 ns), each with its recorded attempts.
+- function, well_forward, well_forward_regulate and well_forward_enable: junctions forward-biased by 322 to 551 mV where a stage restarts from its output, and by 382 and 401 mV at ss_cold on the first edges from rest (see the note on junctions at mode changes).
+- rating_regulate: 101.9 % at ff_hot with SEL high on the first burst after an idle, across a plate-rest device.
+- plate_rest: while disabled the plates rest on the p-well junction of their input switches.
+- ripple_stretch: 87.5 mV at ff_hot, 200 uA and SEL high against 50 mV.
+- The plan's 5 CPU minutes per whole-circuit run, which the function, enable and some 200 uA regulate runs exceed (up to 9.6 minutes).
+- The comparator's rising-ramp delay (5.5 to 6.5 ns against the plan's 4 ns), and its falling-ramp delay at three crossings of the corners (17.0 to 19.9 ns against 15 ns).

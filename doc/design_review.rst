@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the pump was reviewed twice by reading and hand calculation, before any circuit existed; the first cut was reviewed once from its netlists, run logs and waveforms, and its repairs once more by hand calculation. The tables keep each finding with its failing case, its severity, the fix that the design carries and the run that covers it. Whole-circuit figures come from ``signoff run signoff/pump.toml`` in the sign-off run of the stated revision, on the schematic with the wire loads that Magic extracted from the drawn pump core; block-bench figures come from ``signoff sim signoff/pump.toml BENCH --corner CORNER`` (``make BENCH CORNER=...``) on the schematic, and figures of the drawn core from ``make core-without-boxes``, on its extraction without the isolation boxes (see the pending item pump_core_analog). Figures of the first cut name its revision.
+The plan of the pump was reviewed twice by reading and hand calculation, before any circuit existed; the first cut was reviewed once from its netlists, run logs and waveforms, its repairs once more by hand calculation, the closed corners and the drawn core from a whole sign-off run and extra whole-circuit runs, and the plan revised for them once more by hand calculation. The tables keep each finding with its failing case, its severity, the fix that the design carries and the run that covers it. Whole-circuit figures come from ``signoff run signoff/pump.toml`` in the sign-off run of the stated revision: up to 0d99801 on the schematic of the pump core with wire loads typed in from an earlier extraction, and from a56d9d9 on Magic's extraction of the drawn core with ``core_wells`` beside it. Block-bench figures come from ``signoff sim signoff/pump.toml BENCH --corner CORNER`` (``make BENCH CORNER=...``) on the schematic. Figures of the first cut name its revision.
 
 First review
 ------------
@@ -99,15 +99,15 @@ Second review
    * - 1
      - At ff_hot in the 2.2 V range a selector that ties each PMOS well to the higher of its plate and the stage output conducts only once the plate is a threshold above the output, so the p+ junction can be forward-biased by about 0.5 V, and no row judged well_forward_mv.
      - major
-     - Each stage of a slice has one well shared by its two output PMOS, charged from each plate through a PMOS gated by the other plate. ``works`` is 0 when well_forward_mv exceeds 300 mV, and the project row well_forward holds it under 300 mV at every corner. The case held: with 2 um selectors the first edges from rest reached 675 mV at tt, which DR-13 mends; the first burst after an idle still reaches 321 mV at ff_hot with SEL low (350 mV in the sign-off run of 39e5829), and the row stands in the pending list.
-     - function bench, rows function and well_forward
-     - Whole circuit: row well_forward in the results table of the README. The first sign-off run gave 675 mV at tt and 497 mV at ff_hot on the first edges from rest; the sign-off run of b1465e3 gave 273 and 204 mV at tt and 321 and 256 mV at ff_hot (see the note on the pump core well lag).
+     - Each stage of a slice has one well shared by its two output PMOS, charged from each plate through a PMOS gated by the other plate. ``works`` is 0 when well_forward_mv exceeds 300 mV, and the project rows well_forward, well_forward_regulate and well_forward_enable hold it under 300 mV at every corner on every whole-circuit bench. The case held: a stage that restarts from its stage output after an idle or with EN high again still takes a plate above its well by more than 300 mV, and those rows stand in the pending list (DR-17, DR-18).
+     - function, regulate and enable benches; rows function, well_forward, well_forward_regulate and well_forward_enable
+     - The first sign-off run gave 675 mV at tt and 497 mV at ff_hot on the first edges from rest; the sign-off run of 39e5829 gave 154 to 273 mV and 350 mV at ff_hot with SEL low, on the schematic. Sign-off run of a56d9d9, extracted core: well_forward_mv 230 to 401 mV on the function bench, 101 to 417 mV regulating and 269 to 551 mV with EN high again; the misses stand in the pending list (DR-17, DR-18).
    * - 2
      - The mean and ripple rows bind on the extracted pump core, but the only configuration judges the schematic, so added top-plate parasitics could take the mean out of its band unseen.
      - major
-     - The pump core is drawn (``layout/pump_core.py``) and has its configuration of kind analog, ``signoff/pump_core.toml``, with the locked row core_output and the project's margin rows on the bench ``core``. The case held in part: the sign-off extraction cannot read the kit's isolation box, so neither that configuration nor the whole-circuit benches can use the extracted core; the whole-circuit benches carry Magic's extracted wire loads in the schematic instead (47 fF a top plate against the 40 fF estimate), and the mean and ripple rows stay open under pump_core_analog.
-     - ``make core-without-boxes``; rows core_output, core_margin_high and core_margin_low; pending items pump_core:lvs, pump_core:pex and pump_core_analog
-     - ``make core-without-boxes``, run by hand on the core of cb495c7, which 34bb040 keeps: DRC, LVS and PEX pass on the core without its boxes; on the extraction of the same core without boxes before its PARK pull-down was widened, core_output and the margin rows held at the three corners, with the least margin at ss_cold, SEL high: 7.17 % (2.894 V).
+     - The pump core is drawn and holds only what Magic extracts; ``signoff/pump_core.toml``, of kind analog, runs DRC, LVS and extraction and judges core_output and the margin rows on the extraction, and every whole-circuit bench of ``signoff/pump.toml`` simulates the extracted core with ``core_wells`` beside it (DR-19).
+     - rows core_output, core_margin_high and core_margin_low; rows vboot_mean and ripple on every whole-circuit bench
+     - Sign-off run of a56d9d9: the core rows are met on the extraction (least 7.18 % at ss_cold with SEL high), and on the extracted core in the whole circuit vboot_mean reads -0.15 to 1.42 % and ripple 43.5 to 87.5 mV at every corner.
 
 Review of the first cut
 -----------------------
@@ -213,27 +213,27 @@ Review of the corners and the drawn core
    * - DR-17
      - EN taken low for 1 us under 200 uA and high again took the p+ plates 448 mV (tt, SEL high) and 632 mV (ff_hot, SEL low) above their wells, in a sequence that no bench made; the input switches' n+ drains dipped 0.58 V into their p-wells on every packet at ff_hot with SEL low, and the plates rest on that junction while parked.
      - major
-     - The enable bench (EN low for 0.8 us under 200 uA, VBOOT drooped by 36 to 48 %, EN high again) with project rows on the return to the band, the peak after EN, the rating and the junctions. ``well_forward_mv`` covers every junction that can inject into the substrate, p+ against its n-well and n+ in the substrate, and ``pwell_dip_mv`` is printed in every whole-circuit deck; the p-wells stay tied to their deep n-wells. Four rest schemes were simulated (see the note on junctions at mode changes); none was kept, because a single plate rest level cannot keep both the rising plate under its well and the falling plate above the substrate while the wells rest at VDD.
+     - The enable bench (EN low for 0.8 us under 200 uA, VBOOT drooped by 36 to 49 %, EN high again) with project rows on the return to the band, the peak after EN, the rating and the junctions. ``well_forward_mv`` covers every junction that can inject into the substrate, p+ against its n-well and n+ in the substrate, and ``pwell_dip_mv`` is printed in every whole-circuit deck; the p-wells stay tied to their deep n-wells. Four rest schemes were simulated (see the note on junctions at mode changes); none was kept, because a single plate rest level cannot keep both the rising plate under its well and the falling plate above the substrate while the wells rest at VDD.
      - enable bench; rows enable_back, enable_overshoot, well_forward_enable and rating_enable; figure pwell_dip_mv of every whole-circuit bench
-     - RESULT_DR17
+     - Sign-off run of a56d9d9, extracted core: VBOOT back in the band 0.083 to 0.59 us after EN rises (limit 2 us), peak 0.28 to 2.05 % over the target, rating 76 to 92.3 %; well_forward_enable 269 to 551 mV, met only at ss_cold with SEL high; pwell_dip_mv at 200 uA 156 to 608 mV, explained in the note on junctions at mode changes. well_forward_enable and plate_rest stand in the pending list.
    * - DR-18
      - Only the function bench computed the device voltages and junctions, so the regulate runs, where the plates swing hardest and the wells idle longest, were never judged; a plate-rest device's drain was expected to pass its rating on the first packets after a long idle at ff_hot.
      - major
      - Every whole-circuit deck saves the plates, wells, phases, V1 and PARK of the five slices, and ``measure/junctions.py`` computes ``stress_pct``, ``well_forward_mv`` and ``pwell_dip_mv`` from them. Project rows rating_regulate, well_forward_regulate, rating_enable and well_forward_enable hold the same limits as the rows on the function bench. The regulate decks start with the wells at their stage outputs, and their junctions are judged from the settling time on.
      - rows rating_regulate and well_forward_regulate at the three corners, both ranges and both loads
-     - RESULT_DR18
+     - Sign-off run of a56d9d9, extracted core: rating_regulate 74 to 92.5 % except 101.9 % at ff_hot with SEL high and no load, where a stage-2 plate reaches 3.36 V against its plate-rest device on the first burst after an idle, as the review expected; well_forward_regulate 101 to 237 mV except after an idle with no load (339 mV at tt with SEL low, 417 and 362 mV at ff_hot) and at ff_hot with SEL low and 200 uA (322 mV). Both rows stand in the pending list.
    * - DR-19
      - The pump_core configuration failed LVS and extraction on the kit's isolation box, so its three rows had no figure and the whole-circuit benches simulated the schematic with typed-in wire loads.
      - critical
      - pump_core holds only what Magic extracts, with V1 and its ten n-wells as ports labelled in the layout; the schematic-only cell core_wells carries the ten boxes and the eleven n-well junctions; ``make rules`` holds both to the GDS; ``layout/fingers.py`` joins the fingers of Magic's extraction (see the note on the extracted pump core); pump_core has its layout key in the whole-pump configuration.
      - ``signoff run signoff/pump_core.toml`` (DRC, LVS, extraction, rows core_output, core_margin_high and core_margin_low); ``make rules``; every whole-circuit bench
-     - RESULT_DR19
+     - Sign-off run of a56d9d9: pump_core passes DRC, LVS and extraction (SIGNOFF PASS), and core_output, core_margin_high and core_margin_low are met on the extraction, least 7.18 % at ss_cold with SEL high and 28.4 % with SEL low; every whole-circuit bench simulates the joined extraction.
    * - DR-21
      - The 200 uA window cut bursts at both ends and the no-load window was the first cycle after start-up.
      - minor
      - Under load the window runs from the first burst end after 0.3 us to the last burst end; with no load it is the last whole burst cycle within 18 us (see the note on the regulate burst window). A test record whose fixed window would cut a burst is among the measurement's tests.
      - regulate bench; ``tests/test_regulate.py``
-     - RESULT_DR21
+     - Sign-off run of a56d9d9: mean VBOOT -0.15 to 0.47 % at 200 uA and 0.22 to 1.42 % with no load, ripple 43.5 to 87.5 mV, over whole burst cycles.
    * - DR-22
      - Comments and documents stated what the runs did not show.
      - minor
@@ -277,4 +277,4 @@ Review of the revised plan
      - minor
      - The mode change is a bench of its own, enable, with its own windows; the function bench is unchanged.
      - enable bench
-     - RESULT_R9
+     - Sign-off run of a56d9d9: the function bench keeps its windows (start-up 0.15 to 0.67 us, droop 26.7 to 39.9 mV), and the enable bench's own give 0.083 to 0.59 us back to the band.

@@ -1,7 +1,7 @@
 Junctions at mode changes
 =========================
 
-Only the function bench used to compute the device voltages and the forward bias of the p+ diffusions against their n-wells, and no bench took EN low and high again under load. Every whole-circuit deck now saves the plates, wells, phases, V1 and PARK of all five slices, and ``measure/junctions.py`` computes three figures from them: ``stress_pct``, ``well_forward_mv`` over every junction of the core that can inject into the substrate (each p+ diffusion against its n-well, and each n+ diffusion in the substrate against ground), and ``pwell_dip_mv``, the forward bias of the input switches' n+ drains against their isolated p-wells. The new enable bench regulates at 200 uA for 0.3 us, holds EN low for 0.8 us, by which VBOOT has drooped by 38 to 45 %, and raises EN again.
+Only the function bench used to compute the device voltages and the forward bias of the p+ diffusions against their n-wells, and no bench took EN low and high again under load. Every whole-circuit deck now saves the plates, wells, phases, V1 and PARK of all five slices, and ``measure/junctions.py`` computes three figures from them: ``stress_pct``, ``well_forward_mv`` over every junction of the core that can inject into the substrate (each p+ diffusion against its n-well, and each n+ diffusion in the substrate against ground), and ``pwell_dip_mv``, the forward bias of the input switches' n+ drains against their isolated p-wells. The new enable bench regulates at 200 uA for 0.3 us, holds EN low for 0.8 us, by which VBOOT has drooped by 36 to 49 %, and raises EN again.
 
 On the extracted core (``signoff sim``, before any change below) the junction figures missed the 300 mV limit where a stage restarts with its well at the stage output:
 
@@ -46,7 +46,17 @@ The attempts below were run with ``signoff sim`` on copies of the project, on th
      -
      - 522 mV
      - 492 mV
+   * - no pull-downs on the stage-2 plates, which then rest at V1
+     - 360 mV
+     - 413 mV
+     -
+     - 569 mV
+     -
 
-None was kept. The wider selectors take some 50 mV off, which the note on the pump core well lag had also found, and cost VBOOT at ss_cold. Without the plate pull-downs the plates rest at their stage inputs, which the plan asks for, but the first edges from rest then take the stage-1 plates 390 and 501 mV above their wells, against 230 and 364 mV for the worst junction with them. So the plates still rest on the p-well junction of their input switches while the pump is disabled, and the rows well_forward, well_forward_regulate and well_forward_enable stay open where they miss. A stage restarting from its output needs a well that is lifted ahead of the rising plate rather than behind it, from a node above the plates' peak (a small auxiliary pump for the wells) or through a clamp that conducts below the p+ junction; neither has been tried.
+In these runs the regulate deck started its wells at their operating point; it now starts them at their stage outputs, and in the sign-off run of a56d9d9 the first burst after the idle at ff_hot with SEL low reaches 417 mV.
+
+None was kept. The wider selectors take some 50 mV off, which the note on the pump core well lag had also found, and cost VBOOT at ss_cold. Without the plate pull-downs the plates rest at their stage inputs, which the plan asks for, but the first edges from rest then take the stage-1 plates 390 and 501 mV above their wells, against 230 and 364 mV for the worst junction with them. So the plates still rest on the p-well junction of their input switches while the pump is disabled, and the rows well_forward, well_forward_regulate and well_forward_enable stay open where they miss. The sign-off run of a56d9d9 also judges the n+ drains of the plate-rest devices, which sit in the substrate. At ss_cold the first edges from rest take a falling stage-2 plate 382 and 401 mV below ground (SEL low and high): the plate rests about 0.2 V below V1, which the precharge holds near 0.5 V, and falls by most of a supply. The rest level of a plate sets both of its first excursions: it rises by the plate swing against a well at VDD and falls by the same swing against the substrate, so with a swing near VDD no single level keeps both junctions within 300 mV, and removing the stage-2 pull-downs moves the miss to the rising edge (360 and 413 mV). The same devices carry the largest device voltage: on the first burst after an idle at ff_hot with SEL high a stage-2 plate reaches 3.36 V against the rest device's gate and source at 0 V, 101.9 % of the rating.
+
+A stage restarting from its output needs a well that is lifted ahead of the rising plate rather than behind it, from a node above the plates' peak (a small auxiliary pump for the wells) or through a clamp that conducts below the p+ junction; neither has been tried.
 
 The n+ drains of the input switches dip below their p-wells on every packet: 489 mV in stage 1 and 599 mV in stage 2 at ff_hot, SEL low and 200 uA. The plan had expected a dip of one packet's step, 0.07 to 0.12 V. In regulation the stage is overdriven: its gain is 0.42 V (stage 1) and 0.47 V (stage 2) against a plate swing of about 1.3 V, so each high plate gives up charge until it reaches the stage output, and when its bottom plate falls it lands the swing less the gain, some 0.8 V, below the stage input. The input switch, whose gate is the opposite plate rising at the same moment, and the junction then return it to the stage input. P and PB cross near mid-supply and the dip comes on every packet, not only on a freeze or resume edge, so neither the phases' overlap nor the freeze causes it, and the top-plate parasitics lower the swing rather than raise it. The junction is the emitter of a vertical NPN whose base, the p-well, and collector, the deep n-well, are both tied to the stage input, so its current flows from the stage input into the plate as the switch's own current does, and none reaches the substrate. Only a smaller swing at the strong corners would reduce it, at the cost of the ss_cold margin, so it is reported, not mended.

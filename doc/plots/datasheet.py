@@ -53,7 +53,7 @@ def startup(spec, label):
         band(axes, TARGETS[sel])
     axes.set_xlabel("time (us)")
     axes.set_ylabel("VBOOT (V)")
-    axes.set_title(f"start-up from EN at 20 ns, tt, 10 uA, schematic, {label}", fontsize=9)
+    axes.set_title(f"start-up from EN at 20 ns, tt, 10 uA, extracted core, {label}", fontsize=9)
     axes.legend(fontsize=8)
     save(figure, "startup.png")
 
@@ -78,7 +78,7 @@ def corners(records, start, stop, title, bands):
 
 def load_step(spec, label):
     figure, axes = corners(lambda corner: function_record(spec, corner, 1), 1.3e-6, 2.5e-6,
-                           f"load step 10 to 200 uA at 1.5 us, SEL high, schematic, {label}", True)
+                           f"load step 10 to 200 uA at 1.5 us, SEL high, extracted core, {label}", True)
     axes.axvline(1.5, color="black", linewidth=0.6)
     save(figure, "load_step.png")
 
@@ -86,8 +86,17 @@ def load_step(spec, label):
 def ripple(spec, label):
     def regulated(corner):
         return load(case(spec / "regulate", corner, iload=0.0002, sel=1) / "regulate.txt", ["vboot", "idd", "run"])
-    figure, _ = corners(regulated, 0.3e-6, 1.0e-6, f"ripple at 200 uA, SEL high, schematic, {label}", False)
+    figure, _ = corners(regulated, 0.3e-6, 1.0e-6, f"ripple at 200 uA, SEL high, extracted core, {label}", False)
     save(figure, "ripple.png")
+
+
+def enable(spec, label):
+    def restarted(corner):
+        return load(case(spec / "enable", corner, iload=0.0002, sel=1) / "enable.txt", ["vboot", "en"])
+    figure, axes = corners(restarted, 0.0, 2.0e-6, f"EN low from 0.3 to 1.1 us at 200 uA, SEL high, extracted core, {label}", True)
+    for edge in (0.3, 1.1):
+        axes.axvline(edge, color="black", linewidth=0.6)
+    save(figure, "enable.png")
 
 
 def load_curve(curves, label):
@@ -108,7 +117,7 @@ def load_curve(curves, label):
     right.set_xlabel("load current (uA)")
     right.set_ylabel("efficiency (%)")
     left.legend(fontsize=8)
-    figure.suptitle(f"tt, schematic, {label}", fontsize=9)
+    figure.suptitle(f"tt, extracted core, {label}", fontsize=9)
     save(figure, "load_curve.png")
 
 
@@ -122,6 +131,7 @@ def main():
         startup(options.spec, options.label)
         load_step(options.spec, options.label)
         ripple(options.spec, options.label)
+        enable(options.spec, options.label)
         load_curve(options.curves, f"make curves on {options.label.split()[-1]}")
     except (MeasureError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -2,7 +2,7 @@
 
 wlpump is a hard macro that raises the 1.2 V core supply of an SG13G2 microcontroller to VBOOT, the boosted rail of its embedded gain-cell DRAM word lines. VBOOT is 2.2 V with SEL low and 2.7 V with SEL high, and it supplies up to 200 uA into a 100 pF load from a supply of 1.08 to 1.32 V between -40 and 125 C.
 
-A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with hysteresis, which compares it with the 0.8 V reference VREF. While the rail is low, the comparator output RUN starts a current-starved five-stage ring oscillator. Each ring tap drives a phase generator, and each phase generator drives one slice of a five-slice, two-stage cross-coupled pump. The taps are a tenth of a period apart, so the output receives ten small packets per period, and each phase generator freezes its slice as soon as RUN falls and resumes at its own tap's next matching level. In the 2.2 V range SEL parks one of the five slices. While EN is low the pump core holds each of its n-wells at VDD and pulls its flying-capacitor plates below them, so that the first edges after EN start with the wells ahead of the plates. The macro carries 200 pF of thick-oxide decoupling on VDD.
+A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with hysteresis, which compares it with the 0.8 V reference VREF. While the rail is low, the comparator output RUN starts a current-starved five-stage ring oscillator. Each ring tap drives a phase generator, and each phase generator drives one slice of a five-slice, two-stage cross-coupled pump. The taps are a tenth of a period apart, so the output receives ten small packets per period, and each phase generator freezes its slice as soon as RUN falls and resumes at its own tap's next matching level. In the 2.2 V range SEL parks one of the five slices. While EN is low the pump core holds each of its n-wells at VDD and pulls its flying-capacitor plates below them, so that the first edges after EN start with the wells ahead of the plates. The macro carries 200 pF of thick-oxide decoupling on VDD. The pump core is drawn; its isolation boxes and n-well junctions, which Magic does not extract, are in the schematic-only cell `core_wells` beside it.
 
 ```
  VREF ---------+
@@ -31,55 +31,50 @@ A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with h
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical and maximum, the supply current, the curves and the model. Every whole-circuit figure below comes from the schematic, in the sign-off run `signoff run signoff/pump.toml` that `.ci/run` made on a clean clone of revision 62ee061 (exit 0, SIGNOFF OPEN). The runs that `.ci/run` made on clean clones of 5178682 and 71f78d0, whose comparator bench raises the iteration limit of its dc sweep and whose circuits are those of 62ee061, gave the same figures and time points. The pump core is drawn and passes DRC, but the sign-off extraction cannot read its isolation boxes, so the whole-circuit benches simulate its schematic with the wire loads that Magic extracted from the core without its boxes (see the drawn pump core below); no whole-circuit figure comes from the extracted core. Every row that is unmet stands in `signoff/pending` with its reason.
+Every whole-circuit figure below comes from the sign-off run `signoff run signoff/pump.toml` that `.ci/run` made on a clean clone of revision a56d9d9, and simulates Magic's extraction of the drawn pump core (`layout/fingers.py` joins its fingers) with `core_wells` and the other blocks as schematics; the core rows come from `signoff run signoff/pump_core.toml` in the same run, on the extracted core alone, and the trip, divider and comparator figures from the schematics of those blocks. Where two figures share a cell they are SEL low / high. Bold figures miss their limit and stand in `signoff/pending`.
 
 | Row and figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt and function (works, SEL low / high) | min 1 | 1 / 1 | 1 / 1 | 0 / 1 |
-| rating (stress_pct, SEL low / high) | max 100 % | 78.5 / 88.4 | 76.6 / 85.3 | 82.4 / 91.9 |
-| startup (t_start_us, SEL high) | max 5 us | 0.284 | 0.738 | 0.159 |
-| droop (droop_mv, SEL high) | max 120 mV | 36.2 | 30.2 | 49.7 |
-| overshoot (vboot_peak_pct, SEL low / high) | max 5 % | 1.12 / 0.56 | -0.06 / -0.36 | 2.29 / 1.71 |
-| well_forward (mV, SEL low / high) | max 300 mV | 251 / 173 | 163 / 154 | **350** / 273 |
-| vboot_mean at 200 uA (%, SEL low / high) | -5 to 5 % | 0.325 / 0.166 | -0.137 / -0.226 | 0.479 / 0.177 |
-| vboot_mean with no load (%, SEL low / high) | -5 to 5 % | 1.01 / 1.02 | 0.720 / 0.695 | 1.50 / 1.35 |
-| standby, no load (uA, SEL low / high) | max 40 uA | 10.6 / 10.6 | 8.91 / 9.03 | 18.4 / 18.9 |
-| ripple at 200 uA (mV, SEL low / high) | max 100 mV (stretch 50) | 65.9 / 62.9 | 44.4 / 45.4 | 88.1 / 91.4 |
-| RUN's duty at 200 uA (%, SEL low / high) | | 16.4 / 19.7 | 46.3 / 54.4 | 11.1 / 14.8 |
-| peak supply current at 200 uA (mA, SEL low / high) | | 7.73 / 6.93 | 4.03 / 3.77 | 10.8 / 10.2 |
-| power at 200 uA, SEL low (mW) | max 1.8 mW, tt | 0.873 | | |
-| efficiency at 200 uA, SEL low (%) | min 45 %, tt, stretch | 50.5 | | |
-| tap_ramp, lowest tap reading on 1 to 15 mV/ns ramps (%) | min -0.25 % | 0.056 | -0.0001 | -0.094 |
-| comparator_idle, comparator bench (uA) | max 8 uA | 6.1 | 5.07 | 7.81 |
-| model_agreement, model against transistors at 200 uA (mV) | max 30 mV | 5.28 | 4.51 | 8.50 |
+| function_tt and function (works, SEL low / high) | min 1 | 1 / 1 | **0** / **0** | **0** / 1 |
+| rating, function bench (stress_pct, SEL low / high) | max 100 % | 78.8 / 88.8 | 77 / 85.7 | 83.1 / 92.3 |
+| startup (t_start_us, SEL high) | max 5 us | 0.268 | 0.67 | 0.154 |
+| droop (droop_mv, SEL high) | max 120 mV | 39.9 | 29.4 | 26.7 |
+| overshoot after EN (vboot_peak_pct, SEL low / high) | max 5 % | 1.13 / 0.669 | 0.0229 / -0.269 | 2.17 / 1.63 |
+| well_forward, function bench (mV, SEL low / high) | max 300 mV | 272 / 230 | **382** / **401** | **364** / 297 |
+| vboot_mean at 200 uA (%, SEL low / high) | -5 to 5 % | 0.359 / 0.237 | -0.106 / -0.149 | 0.468 / 0.18 |
+| vboot_mean with no load (%, SEL low / high) | -5 to 5 % | 0.672 / 0.725 | 0.274 / 0.225 | 1.42 / 1.33 |
+| ripple at 200 uA (mV, SEL low / high) | max 100 mV (stretch 50) | 66.1 / 65.2 | 44.6 / 43.5 | 85.1 / 87.5 |
+| standby, no load (uA, SEL low / high) | max 40 uA | 11.8 / 11.6 | 10.3 / 11 | 18.5 / 19 |
+| rating_regulate, 200 uA / no load (%, SEL low / high) | max 100 % | 79 / 89.2, 76.3 / 89 | 77.5 / 86.1, 74 / 85.9 | 83.1 / 92.5, 85.6 / **101.9** |
+| well_forward_regulate, 200 uA / no load (mV, SEL low / high) | max 300 mV | 222 / 168, **339** / 170 | 123 / 101, 220 / 107 | **322** / 237, **417** / **362** |
+| enable_back (t_back_us, SEL low / high) | max 2 us | 0.158 / 0.139 | 0.592 / 0.425 | 0.0978 / 0.0832 |
+| enable_overshoot (%, SEL low / high) | max 5 % | 1.31 / 1.1 | 0.281 / 0.379 | 2.05 / 1.6 |
+| rating_enable (%, SEL low / high) | max 100 % | 78.8 / 89 | 76 / 86 | 83.1 / 92.3 |
+| well_forward_enable (mV, SEL low / high) | max 300 mV | **466** / **366** | **426** / 269 | **551** / **442** |
+| pwell_dip_mv at 200 uA, printed (mV, SEL low / high) |  | 427 / 274 | 248 / 156 | 608 / 416 |
+| RUN's duty at 200 uA (%, SEL low / high) |  | 16.7 / 17.5 | 41.5 / 46.7 | 9.57 / 12.6 |
+| peak supply current at 200 uA (mA, SEL low / high) |  | 7.82 / 6.6 | 3.99 / 3.63 | 12 / 9.99 |
+| power at 200 uA, SEL low (mW) | max 1.8 mW, tt | 0.887 |  |  |
+| efficiency at 200 uA, SEL low (%) | min 45 %, tt, stretch | 49.8 |  |  |
+| tap_ramp, divider bench, schematic (%, lowest on 1 to 15 mV/ns ramps) | min -0.25 % | 0.0561 | -0.0001 | -0.0935 |
+| comparator_idle, comparator bench, schematic (uA) | max 8 uA | 6.1 | 5.07 | 7.81 |
+| model_agreement, model against transistors at 200 uA (mV) | max 30 mV | 4.95 | 4.48 | 10.2 |
+| core_output, core_margin_low and core_margin_high, the extracted core alone at 200 uA (%, SEL low / high) | min -5 %; margins min 8.18 / 3.33 % | 46.5 / 20.5 | 28.4 / 7.18 | 60.6 / 31.8 |
 
-The output-referred sigma of the comparator and divider offset, from 30 fixed-seed mismatch samples of the trip bench at tt in the same run, is 0.571 % with SEL low and 0.587 % with SEL high (limit 1.667 %), and the goal vboot_mean_with_offset_pct reads 3.27 % (limit 5 %).
+The output-referred sigma of the comparator and divider offset, from 30 fixed-seed mismatch samples of the trip bench at tt on the schematic, is 0.571 % with SEL low and 0.587 % with SEL high (limit 1.667 %), and the goal vboot_mean_with_offset_pct reads 3.19 % (limit 5 %).
 
-Every whole-circuit run finishes at every corner. The function and 200 uA regulate decks take steps of at most 0.1 ns, and the no-load regulate deck carries a time-step guard that holds the step to 0.1 ns across bursts and decisions and lets it grow to 10 ns between them; all run through `benches/rerun.py`, which reruns a deck that ngspice stops with a shorter busy step (see doc/failures/whole-circuit-timestep.rst). In this run one of eighteen, the function run at tt with SEL low, needed a second attempt. The function row misses only at ff_hot with SEL low, where the first burst after an idle forward-biases a p+ drain against its well by 350 mV; that case stands in the pending list with its recorded attempts (wider selectors, a well capacitor, slower plate edges). The no-load figures come from the last whole burst cycle in 18 us: at tt and ss_cold that is the first cycle after the start-up burst, and at ff_hot a later one.
+The open items of `signoff/pending`, each with its figures and recorded attempts there:
 
-Block benches, on the schematic, from `make BENCH CORNER=...` on the circuits of 34bb040, which this revision keeps:
+| Item | What is open |
+|---|---|
+| pump:spec:function, well_forward, well_forward_regulate, well_forward_enable | a restarting stage takes a plate above its well, and at ss_cold a falling plate takes a plate-rest drain below the substrate, by more than 300 mV (doc/failures/junctions-at-mode-changes.rst) |
+| pump:spec:rating_regulate | a stage-2 plate reaches 3.36 V against its plate-rest device at ff_hot after an idle, 101.9 % of the rating |
+| plate_rest | the plates rest on the p-well junction of their input switches while the pump is disabled |
+| whole_circuit_cpu_time | function and enable runs take more than the plan's 5 CPU minutes at some corners |
+| comparator_rising_delay, crossings | the comparator misses the plan's rising delay everywhere and its falling delay at three crossings |
+| ripple_stretch | the stretch ripple row, 50 mV, is missed at tt and ff_hot |
 
-| Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| pump_core, 200 uA, pump always running, VBOOT with SEL high / low | | 2.849 / 2.795 V | |
-| comparator, delay on the rising / falling tap ramp | 5.70 / 14.48 ns | 5.49 / 13.95 ns | 6.45 / 14.76 ns |
-| comparator, input hysteresis, idle current | 4.50 mV, 6.1 uA | 4.70 mV, 5.1 uA | 2.40 mV, 7.8 uA |
-| phase, last edge after RUN falls, worst edge into 6 pF | 0.72 ns, 0.97 ns | 0.95 ns, 1.25 ns | 0.60 ns, 0.89 ns |
-| phase, leakage of five phase generators and the parked ring | 2.0 uA | 2.1 uA | 6.9 uA |
-
-The rising comparator delay misses its 4 ns target at every corner. A first stage with more current while RUN is high reached 4.4 to 4.8 ns and 70 to 77 mV of ripple at ff_hot, but at ff, 125 C and 1.08 V it squeezed the input pair under its cascodes and stopped deciding, so it was not kept; the attempts are in the failure note on the comparator rising delay (doc/failures/comparator-rising-delay.rst). The crossings of the corners (ss hot and ff cold at both supplies, ff hot at 1.08 V, passives against transistors) are recorded in doc/crossings.rst.
-
-The whole-circuit runs of the sign-off run that `.ci/run` made on a clean clone of 71f78d0, whose circuits and decks are those of 5178682 and which gave the same figures and time points; each run is a single-threaded ngspice with eight runs sharing eight cores. The table gives the analysis time as ngspice reported it, summed over the attempts, and the accepted time points of the attempt that ran through:
-
-| Run | tt, SEL low / high | ss_cold, SEL low / high | ff_hot, SEL low / high |
-|---|---|---|---|
-| function, 2.5 us | 6.8 min over two attempts, 36,357 / 4.1 min, 34,464 | 5.7 min, 37,357 / 6.6 min, 40,969 | 2.7 min, 29,052 / 3.1 min, 30,777 |
-| regulate at 200 uA, 1.3 us | 1.8 min, 16,113 / 2.1 min, 17,484 | 3.2 min, 18,912 / 4.0 min, 21,222 | 1.9 min, 14,990 / 2.1 min, 15,849 |
-| regulate with no load, 18 us, with the time-step guard | 0.7 min, 6,870 / 0.7 min, 6,948 | 1.0 min, 8,437 / 1.1 min, 8,781 | 1.3 min, 9,595 / 1.3 min, 9,856 |
-| model bench, its two transistor-level regulate runs at 200 uA, 1.3 us | 2.6 min, 16,113 / 2.7 min, 17,484 | 3.7 min, 18,912 / 4.1 min, 21,222 | 2.0 min, 14,990 / 2.3 min, 15,849 |
-| model bench, its two model runs of 20 us at 200 uA | 0.11 min, 213,605 / 0.12 min, 235,507 | 0.12 min, 203,436 / 0.12 min, 214,242 | 0.12 min, 215,914 / 0.12 min, 216,453 |
-
-The time points are the same in every run of the same deck, but the analysis times vary by up to a third between sign-off runs with the machine's load: in the runs of 62ee061, 21c0a5e and 5178682 the function runs took 4.2 to 9.0, 2.9 to 7.4 and 3.2 to 7.2 minutes. The function runs at ss_cold and the one at tt with SEL low stay over the plan's 5 CPU minutes in all four runs (pending item whole_circuit_cpu_time). The whole sign-off run of `signoff/pump.toml` took 11.9 minutes on 8 cores, and the whole of `.ci/run` 12.9 minutes.
+The provenance of earlier figures, the block-bench figures and the cost of each run are in `doc/runs.rst`.
 
 ### Real-number model
 
@@ -97,19 +92,18 @@ The comparator's cross-coupled loads drawn at the diodes' width was tried on a c
 
 ### Drawn pump core
 
-`layout/pump_core.py` places the kit's PCells for the five slices, their isolation boxes, selectors, ties, flying capacitors, the PARK inverter, the precharge devices and six reservoir units, with room for two more, and wires them in a few lines of its own; `make layout` writes `build/gds/pump_core.gds`.
+`layout/pump_core.py` places the kit's PCells for the five slices, their isolation boxes, selectors, ties, flying capacitors, the PARK inverter, the precharge devices and six reservoir units, with room for two more, and wires them in a few lines of its own; `make layout` writes `build/gds/pump_core.gds`. The layout labels every port of `circuits/pump_core.spice`, V1 and the ten n-wells of the output switches among them. `make extraction` has the sign-off extract the core with Magic and `layout/fingers.py` join the fingers of each transistor, and both configurations simulate that netlist.
 
 ![pump core layout](doc/plots/pump_core_layout.png)
 
-| Check, from the same `.ci/run` of 39e5829 unless stated | Result |
+| Check, in the sign-off run of a56d9d9 | Result |
 |---|---|
 | area | 171,250 um2 |
 | DRC, the kit's KLayout deck (`signoff run signoff/pump_core.toml`) | 0 errors |
-| LU.b and wide-line spacing, the project's own script (`make rules`) | 0 violations; N+ at most 5.72 um from a substrate tie |
-| LVS and PEX (`signoff run signoff/pump_core.toml`) | open: signoff cannot read the kit's isolation box (tool row in `signoff/pending`) |
+| LVS and extraction (`signoff run signoff/pump_core.toml`) | match; the joined extraction holds all of Magic's capacitance |
+| LU.b and wide-line spacing, the project's own script (`make rules`) | 0 violations; N+ at most 10.54 um from a substrate tie |
+| `core_wells` against the GDS (`make rules`) | 10 isolation boxes of 14 by 18 um on VDD and V1 as in `core_wells`; 11 n-wells on their nets, area and perimeter within 0.0 % |
 | planted layout fault: the substrate tie beside the PARK inverter and the precharge devices dropped (`tests/faults/dropped_substrate_tie.patch`) | caught by the sign-off's fault check, through `make rules`, which fails on LU.b; the kit's DRC passes it |
-| LVS and PEX without the isolation boxes (`make core-without-boxes`, run by hand on the core of cb495c7, which 34bb040 keeps) | match; extraction made |
-| core_output and the margin rows on that extraction (run by hand before 7191abc, with a 4 um PARK pull-down) | met at the three corners; least 7.17 % (2.894 V) at ss_cold with SEL high and 28.4 % (2.825 V) with SEL low |
 
 ## Set-up
 
@@ -119,13 +113,13 @@ The main job, the function bench at the typical corner in both ranges with its f
 
     make function SEL=0 && make function SEL=1
 
-Each run prints the bench's figures, among them `attempts`, `works`, `t_start_us` and `well_forward_mv`, with the rows that they meet or miss. In the sign-off run of 71f78d0 the two runs at tt took 6.8 (two attempts) and 4.1 minutes of analysis time with eight runs sharing eight cores, 7.2 and 4.8 minutes in that of 5178682, 7.4 and 4.6 minutes in that of 21c0a5e, and 9.0 and 6.1 minutes in that of 62ee061.
+Each run builds the layout and its extraction first, and prints the bench's figures, among them `attempts`, `works`, `t_start_us`, `well_forward_mv` and `pwell_dip_mv`, with the rows that they meet or miss. In the sign-off run of a56d9d9 the two runs at tt took 4.96 and 5.62 minutes of analysis time with eight runs sharing eight cores. `make enable SEL=1` runs the enable bench the same way.
 
 The tests of the measurements and of the model, which build the model first:
 
     python3 -m pytest -q tests
 
-`bash .ci/run` installs what it uses, builds the model, runs the tests, builds the pump core layout and checks it with the project's own rule script, and then runs `signoff run` on every configuration in `signoff/` (`pump.toml` and `pump_core.toml`); it prints the open items, each configuration's checks and its last line, SIGNOFF OPEN for both at this revision, and took 13 to 16 minutes on 8 cores on clean clones of 62ee061, 21c0a5e, 5178682 and 71f78d0.
+`bash .ci/run` installs what it uses, builds the model, runs the tests, builds the pump core layout, checks it with the project's own rule script and extracts it, and then runs `signoff run` on every configuration in `signoff/` (`pump.toml` and `pump_core.toml`); it prints the open items, each configuration's checks and its last line, SIGNOFF OPEN for `pump.toml` and SIGNOFF PASS for `pump_core.toml` at this revision, and took 22.9 minutes on 8 cores on a clean clone of a56d9d9.
 
 Outside CI, `make curves` runs the regulate bench at tt at five loads in both ranges for the datasheet's load curve, `python3 doc/plots/datasheet.py` draws the datasheet's curves from a sign-off run and those runs, and `make records` fits the model at tt and runs its long load profiles, which rewrites `doc/records.rst`.
 
@@ -133,12 +127,12 @@ Outside CI, `make curves` runs the regulate bench at tt at five loads in both ra
 
 | Folder | Contents |
 |---|---|
-| circuits | one hand-written SPICE subcircuit per block, and `divider.py`, which types out the regular divider string |
-| benches | plain ngspice decks, whole-circuit and per block, the time-step guard of the no-load regulate deck, `rerun.py`, which runs the whole-circuit decks for the sign-off and reruns one that ngspice stops, and `model.py`, the model bench |
+| circuits | one hand-written SPICE subcircuit per block, `core_wells.spice`, the schematic-only junctions of the drawn core, and `divider.py`, which types out the regular divider string |
+| benches | plain ngspice decks, whole-circuit (function, regulate, enable) and per block, the time-step guard of the no-load regulate deck, `rerun.py`, which runs the whole-circuit decks for the sign-off and reruns one that ngspice stops, and `model.py`, the model bench |
 | model | the real-number SystemVerilog model and its ngspice subcircuit |
 | records | the long load-profile decks of the model and `run.py`, which runs them (`make records`) |
 | measure | Python measurements run as the benches' post scripts |
 | tests | pytest tests of the measurements on waveforms with known answers, of the model's equations, and the planted faults |
 | signoff | the configuration, the locked limits and the pending list |
-| layout | the pump core layout script, its plot and the project's LU.b and wide-line spacing script |
-| doc | the datasheet and its plot script, the design review table, the crossings, the model's load-profile records and one note for each design failure met |
+| layout | the pump core layout script, its plot, `fingers.py`, which joins the fingers of Magic's extraction, and `rules.py`, the project's LU.b, wide-line spacing and `core_wells` check |
+| doc | the datasheet and its plot script, the design review table, the runs and their cost, the crossings, the model's load-profile records and one note for each design failure met |
