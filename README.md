@@ -33,33 +33,33 @@ A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with h
 
 Every whole-circuit figure below comes from the sign-off run `signoff run signoff/pump.toml` that `.ci/run` made on a clean clone of revision a56d9d9, and simulates Magic's extraction of the drawn pump core (`layout/fingers.py` joins its fingers) with `core_wells` and the other blocks as schematics; the core rows come from `signoff run signoff/pump_core.toml` in the same run, on the extracted core alone, and the trip, divider and comparator figures from the schematics of those blocks. Where two figures share a cell they are SEL low / high. Bold figures miss their limit and stand in `signoff/pending`.
 
-| Row and figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function_tt and function (works, SEL low / high) | min 1 | 1 / 1 | **0** / **0** | **0** / 1 |
-| rating, function bench (stress_pct, SEL low / high) | max 100 % | 78.8 / 88.8 | 77 / 85.7 | 83.1 / 92.3 |
-| startup (t_start_us, SEL high) | max 5 us | 0.268 | 0.67 | 0.154 |
-| droop (droop_mv, SEL high) | max 120 mV | 39.9 | 29.4 | 26.7 |
-| overshoot after EN (vboot_peak_pct, SEL low / high) | max 5 % | 1.13 / 0.669 | 0.0229 / -0.269 | 2.17 / 1.63 |
-| well_forward, function bench (mV, SEL low / high) | max 300 mV | 272 / 230 | **382** / **401** | **364** / 297 |
-| vboot_mean at 200 uA (%, SEL low / high) | -5 to 5 % | 0.359 / 0.237 | -0.106 / -0.149 | 0.468 / 0.18 |
-| vboot_mean with no load (%, SEL low / high) | -5 to 5 % | 0.672 / 0.725 | 0.274 / 0.225 | 1.42 / 1.33 |
-| ripple at 200 uA (mV, SEL low / high) | max 100 mV (stretch 50) | 66.1 / 65.2 | 44.6 / 43.5 | 85.1 / 87.5 |
-| standby, no load (uA, SEL low / high) | max 40 uA | 11.8 / 11.6 | 10.3 / 11 | 18.5 / 19 |
-| rating_regulate, 200 uA / no load (%, SEL low / high) | max 100 % | 79 / 89.2, 76.3 / 89 | 77.5 / 86.1, 74 / 85.9 | 83.1 / 92.5, 85.6 / **101.9** |
-| well_forward_regulate, 200 uA / no load (mV, SEL low / high) | max 300 mV | 222 / 168, **339** / 170 | 123 / 101, 220 / 107 | **322** / 237, **417** / **362** |
-| enable_back (t_back_us, SEL low / high) | max 2 us | 0.158 / 0.139 | 0.592 / 0.425 | 0.0978 / 0.0832 |
-| enable_overshoot (%, SEL low / high) | max 5 % | 1.31 / 1.1 | 0.281 / 0.379 | 2.05 / 1.6 |
-| rating_enable (%, SEL low / high) | max 100 % | 78.8 / 89 | 76 / 86 | 83.1 / 92.3 |
-| well_forward_enable (mV, SEL low / high) | max 300 mV | **466** / **366** | **426** / 269 | **551** / **442** |
-| pwell_dip_mv at 200 uA, printed (mV, SEL low / high) |  | 427 / 274 | 248 / 156 | 608 / 416 |
-| RUN's duty at 200 uA (%, SEL low / high) |  | 16.7 / 17.5 | 41.5 / 46.7 | 9.57 / 12.6 |
-| peak supply current at 200 uA (mA, SEL low / high) |  | 7.82 / 6.6 | 3.99 / 3.63 | 12 / 9.99 |
-| power at 200 uA, SEL low (mW) | max 1.8 mW, tt | 0.887 |  |  |
-| efficiency at 200 uA, SEL low (%) | min 45 %, tt, stretch | 49.8 |  |  |
-| tap_ramp, divider bench, schematic (%, lowest on 1 to 15 mV/ns ramps) | min -0.25 % | 0.0561 | -0.0001 | -0.0935 |
-| comparator_idle, comparator bench, schematic (uA) | max 8 uA | 6.1 | 5.07 | 7.81 |
-| model_agreement, model against transistors at 200 uA (mV) | max 30 mV | 4.95 | 4.48 | 10.2 |
-| core_output, core_margin_low and core_margin_high, the extracted core alone at 200 uA (%, SEL low / high) | min -5 %; margins min 8.18 / 3.33 % | 46.5 / 20.5 | 28.4 / 7.18 | 60.6 / 31.8 |
+| Row and figure | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| function_tt and function (works, SEL low / high) | min 1 | 1 / 1 | **0** / **0** | **0** / 1 | extracted core |
+| rating, function bench (stress_pct, SEL low / high) | max 100 % | 78.8 / 88.8 | 77 / 85.7 | 83.1 / 92.3 | extracted core |
+| startup (t_start_us, SEL high) | max 5 us | 0.268 | 0.67 | 0.154 | extracted core |
+| droop (droop_mv, SEL high) | max 120 mV | 39.9 | 29.4 | 26.7 | extracted core |
+| overshoot after EN (vboot_peak_pct, SEL low / high) | max 5 % | 1.13 / 0.669 | 0.0229 / -0.269 | 2.17 / 1.63 | extracted core |
+| well_forward, function bench (mV, SEL low / high) | max 300 mV | 272 / 230 | **382** / **401** | **364** / 297 | extracted core |
+| vboot_mean at 200 uA (%, SEL low / high) | -5 to 5 % | 0.359 / 0.237 | -0.106 / -0.149 | 0.468 / 0.18 | extracted core |
+| vboot_mean with no load (%, SEL low / high) | -5 to 5 % | 0.672 / 0.725 | 0.274 / 0.225 | 1.42 / 1.33 | extracted core |
+| ripple at 200 uA (mV, SEL low / high) | max 100 mV (stretch 50) | 66.1 / 65.2 | 44.6 / 43.5 | 85.1 / 87.5 | extracted core |
+| standby, no load (uA, SEL low / high) | max 40 uA | 11.8 / 11.6 | 10.3 / 11 | 18.5 / 19 | extracted core |
+| rating_regulate, 200 uA / no load (%, SEL low / high) | max 100 % | 79 / 89.2, 76.3 / 89 | 77.5 / 86.1, 74 / 85.9 | 83.1 / 92.5, 85.6 / **101.9** | extracted core |
+| well_forward_regulate, 200 uA / no load (mV, SEL low / high) | max 300 mV | 222 / 168, **339** / 170 | 123 / 101, 220 / 107 | **322** / 237, **417** / **362** | extracted core |
+| enable_back (t_back_us, SEL low / high) | max 2 us | 0.158 / 0.139 | 0.592 / 0.425 | 0.0978 / 0.0832 | extracted core |
+| enable_overshoot (%, SEL low / high) | max 5 % | 1.31 / 1.1 | 0.281 / 0.379 | 2.05 / 1.6 | extracted core |
+| rating_enable (%, SEL low / high) | max 100 % | 78.8 / 89 | 76 / 86 | 83.1 / 92.3 | extracted core |
+| well_forward_enable (mV, SEL low / high) | max 300 mV | **466** / **366** | **426** / 269 | **551** / **442** | extracted core |
+| pwell_dip_mv at 200 uA, printed (mV, SEL low / high) |  | 427 / 274 | 248 / 156 | 608 / 416 | extracted core |
+| RUN's duty at 200 uA (%, SEL low / high) |  | 16.7 / 17.5 | 41.5 / 46.7 | 9.57 / 12.6 | extracted core |
+| peak supply current at 200 uA (mA, SEL low / high) |  | 7.82 / 6.6 | 3.99 / 3.63 | 12 / 9.99 | extracted core |
+| power at 200 uA, SEL low (mW) | max 1.8 mW, tt | 0.887 |  |  | extracted core |
+| efficiency at 200 uA, SEL low (%) | min 45 %, tt, stretch | 49.8 |  |  | extracted core |
+| tap_ramp, divider bench, schematic (%, lowest on 1 to 15 mV/ns ramps) | min -0.25 % | 0.0561 | -0.0001 | -0.0935 | schematic |
+| comparator_idle, comparator bench, schematic (uA) | max 8 uA | 6.1 | 5.07 | 7.81 | schematic |
+| model_agreement, model against transistors at 200 uA (mV) | max 30 mV | 4.95 | 4.48 | 10.2 | model against the extracted core |
+| core_output, core_margin_low and core_margin_high, the extracted core alone at 200 uA (%, SEL low / high) | min -5 %; margins min 8.18 / 3.33 % | 46.5 / 20.5 | 28.4 / 7.18 | 60.6 / 31.8 | extracted core alone |
 
 The output-referred sigma of the comparator and divider offset, from 30 fixed-seed mismatch samples of the trip bench at tt on the schematic, is 0.571 % with SEL low and 0.587 % with SEL high (limit 1.667 %), and the goal vboot_mean_with_offset_pct reads 3.19 % (limit 5 %).
 
