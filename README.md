@@ -67,7 +67,7 @@ The open items of `signoff/pending`, each with its figures and recorded attempts
 
 | Item | What is open |
 |---|---|
-| pump:spec:function, well_forward, well_forward_regulate, well_forward_enable | a restarting stage takes a plate above its well, and at ss_cold a falling plate takes a plate-rest drain below the substrate, by more than 300 mV (doc/failures/junctions-at-mode-changes.rst) |
+| pump:spec:function, well_forward, well_forward_regulate, well_forward_enable | a restarting stage takes a plate above its well, and at ss_cold a falling plate takes the n+ drain of its rest device below ground, by more than 300 mV (doc/failures/junctions-at-mode-changes.rst) |
 | pump:spec:rating_regulate | a stage-2 plate reaches 3.36 V against its plate-rest device at ff_hot after an idle, 101.9 % of the rating |
 | plate_rest | the plates rest on the p-well junction of their input switches while the pump is disabled |
 | whole_circuit_cpu_time | function and enable runs take more than the plan's 5 CPU minutes at some corners |
