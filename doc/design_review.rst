@@ -221,7 +221,7 @@ Review of the corners and the drawn core
      - major
      - Every whole-circuit deck saves the plates, wells, phases, V1 and PARK of the five slices, and ``measure/junctions.py`` computes ``stress_pct``, ``well_forward_mv`` and ``pwell_dip_mv`` from them. Project rows rating_regulate, well_forward_regulate, rating_enable and well_forward_enable hold the same limits as the rows on the function bench. The regulate decks start with the wells at their stage outputs, and their junctions are judged from the settling time on.
      - rows rating_regulate and well_forward_regulate at the three corners, both ranges and both loads
-     - Sign-off run of a56d9d9, extracted core: rating_regulate 74 to 92.5 % except 101.9 % at ff_hot with SEL high and no load, where a stage-2 plate reaches 3.36 V against its plate-rest device on the first burst after an idle, as the review expected; well_forward_regulate 101 to 237 mV except after an idle with no load (339 mV at tt with SEL low, 417 and 362 mV at ff_hot) and at ff_hot with SEL low and 200 uA (322 mV). Both rows stand in the pending list.
+     - Sign-off run of a56d9d9, extracted core: rating_regulate 74 to 92.5 % except 101.9 % at ff_hot with SEL high and no load, where a stage-2 plate reaches 3.36 V against its plate-rest device on the first burst after an idle, as the review expected; well_forward_regulate 101 to 237 mV except after an idle with no load (339 mV at tt with SEL low, 417 and 362 mV at ff_hot) and at ff_hot with SEL low and 200 uA (322 mV). Both rows stand in the pending list, rating_regulate with three recorded attempts (see the note on junctions at mode changes).
    * - DR-19
      - The pump_core configuration failed LVS and extraction on the kit's isolation box, so its three rows had no figure and the whole-circuit benches simulated the schematic with typed-in wire loads.
      - critical

@@ -55,7 +55,7 @@ The attempts below were run with ``signoff sim`` on copies of the project, on th
 
 In these runs the regulate deck started its wells at their operating point; it now starts them at their stage outputs, and in the sign-off run of a56d9d9 the first burst after the idle at ff_hot with SEL low reaches 417 mV.
 
-None was kept. The wider selectors take some 50 mV off, which the note on the pump core well lag had also found, and cost VBOOT at ss_cold. Without the plate pull-downs the plates rest at their stage inputs, which the plan asks for, but the first edges from rest then take the stage-1 plates 390 and 501 mV above their wells, against 230 and 364 mV for the worst junction with them. So the plates still rest on the p-well junction of their input switches while the pump is disabled, and the rows well_forward, well_forward_regulate and well_forward_enable stay open where they miss. The sign-off run of a56d9d9 also judges the n+ drains of the plate-rest devices, which sit in the substrate. At ss_cold the first edges from rest take a falling stage-2 plate 382 and 401 mV below ground (SEL low and high): the plate rests about 0.2 V below V1, which the precharge holds near 0.5 V, and falls by most of a supply. The rest level of a plate sets both of its first excursions: it rises by the plate swing against a well at VDD and falls by the same swing against the substrate, so with a swing near VDD no single level keeps both junctions within 300 mV, and removing the stage-2 pull-downs moves the miss to the rising edge (360 and 413 mV). The same devices carry the largest device voltage: on the first burst after an idle at ff_hot with SEL high a stage-2 plate reaches 3.36 V against the rest device's gate and source at 0 V, 101.9 % of the rating. While the pump idles at no load V1 drifts up towards twice VDD, and the stage-2 plate rises from V1 by a whole swing. A copy whose stage-2 rest devices had their gates on VDD and their sources on EN, so that a high EN rather than a low gate turns them off, took their gate-drain and drain-source voltages down to 2.04 V there, and the function bench at the three corners with SEL high gave the same figures as before (229, 399 and 297 mV). The plate still stands 3.36 V above the substrate, which ``stress_pct`` counts as a terminal pair of the rest device, so the figure stayed at 101.9 %; that scheme would also need VDD and EN rails in stage 2 of the drawn slice, and it was not kept.
+None was kept. The wider selectors take some 50 mV off, which the note on the pump core well lag had also found, and cost VBOOT at ss_cold. Without the plate pull-downs the plates rest at their stage inputs, which the plan asks for, but the first edges from rest then take the stage-1 plates 390 and 501 mV above their wells, against 230 and 364 mV for the worst junction with them. So the plates still rest on the p-well junction of their input switches while the pump is disabled, and the rows well_forward, well_forward_regulate and well_forward_enable stay open where they miss. The sign-off run of a56d9d9 also judges the n+ drains of the plate-rest devices, which sit in the substrate. At ss_cold the first edges from rest take a falling stage-2 plate 382 and 401 mV below ground (SEL low and high): the plate rests about 0.2 V below V1, which the precharge holds near 0.5 V, and falls by most of a supply. The rest level of a plate sets both of its first excursions: it rises by the plate swing against a well at VDD and falls by the same swing against the substrate, so with a swing near VDD no single level keeps both junctions within 300 mV, and removing the stage-2 pull-downs moves the miss to the rising edge (360 and 413 mV). The same devices carry the largest device voltage: on the first burst after an idle at ff_hot with SEL high a stage-2 plate reaches 3.36 V against the rest device's gate and source at 0 V, 101.9 % of the rating. While the pump idles at no load V1 drifts up towards twice VDD, and the stage-2 plate rises from V1 by a whole swing. A copy whose stage-2 rest devices had their gates on VDD and their sources on EN, so that a high EN rather than a low gate turns them off, took their gate-drain and drain-source voltages down to 2.04 V there, and the function bench at the three corners with SEL high gave the same figures as before (229, 399 and 297 mV). The plate still stands 3.36 V above the substrate, which ``stress_pct`` counts as a terminal pair of the rest device, so the figure stayed at 101.9 %; that scheme would also need VDD and EN rails in stage 2 of the drawn slice, and it was not kept. Without the stage-2 rest devices (the last row of the table) no device stands between a stage-2 plate and the substrate, and the figure there fell to 92.2 % (a well tie's drain at 3.04 V), but the first edges from rest then miss by 360 and 413 mV, and the row function_tt, which is met, would be lost. A PMOS diode of 1 by 1 um from V1 to VDD, meant to stop V1's drift during the idle, held V1 at 1.99 V instead of 2.04 V before the burst and left the figure at 101.8 %, with the 200 uA figures at tt and ss_cold (SEL high) unchanged; a stronger one would draw from V1 in regulation at tt and ss_cold, where V1 sits near 1.9 to 2.0 V.
 
 A stage restarting from its output needs a well that is lifted ahead of the rising plate rather than behind it, from a node above the plates' peak (a small auxiliary pump for the wells) or through a clamp that conducts below the p+ junction; neither has been tried.
 
