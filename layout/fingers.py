@@ -33,15 +33,17 @@ def parameters(text):
 
 
 def merge(lines):
-    """The netlist lines with each transistor's fingers joined into one device."""
+    """The netlist lines with each transistor's fingers joined into one device, and the number of fingers."""
     devices = {}
     order = []
     kept = []
+    fingers = 0
     for line in lines:
         found = MOS.match(line)
         if not found:
             kept.append(line)
             continue
+        fingers += 1
         drain, gate, source, bulk, model, rest = found.groups()
         values = parameters(rest)
         for name in ("w", "l", "ad", "as", "pd", "ps"):
@@ -80,7 +82,7 @@ def merge(lines):
         merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={device['w'] * 1e6:.6g}u l={length}"
                       f" ng={device['ng']} ad={area_drain * 1e12:.6g}p as={area_source * 1e12:.6g}p"
                       f" pd={perimeter_drain * 1e6:.6g}u ps={perimeter_source * 1e6:.6g}u{extra}")
-    return kept, merged
+    return kept, merged, fingers
 
 
 def main(arguments):
@@ -100,7 +102,7 @@ def main(arguments):
         else:
             joined.append(line)
     try:
-        kept, merged = merge(joined)
+        kept, merged, fingers = merge(joined)
     except NetlistError as error:
         print(f"fingers: {source}: {error}", file=sys.stderr)
         return 1
@@ -112,13 +114,8 @@ def main(arguments):
     output[0:0] = [f"* written by layout/fingers.py from {source.name}: Magic's fingers joined into one device each"]
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(output) + "\n")
-    print(f"fingers: {sum(devices_in(merged))} fingers in {len(merged)} devices")
+    print(f"fingers: {fingers} fingers in {len(merged)} devices")
     return 0
-
-
-def devices_in(merged):
-    for line in merged:
-        yield int(re.search(r" ng=(\d+)", line).group(1))
 
 
 if __name__ == "__main__":

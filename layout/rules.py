@@ -55,8 +55,9 @@ RING_WIDTH = 1.05
 BURIED_INSET = 0.4
 WELL_TOLERANCE = 0.05
 
-# the kit's diodes that core_wells may hold, and their node names
-DIODES = {"isolbox": ("isosub", "NWell", "bn"), "ddnwpsub": ("NWell", "bn")}
+# the only kit device that core_wells holds, and its node names
+BOX = "isolbox"
+BOX_NODES = ("isosub", "NWell", "bn")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 # conducting layers of the well nets, and their connections
@@ -67,7 +68,7 @@ CONNECTIONS = [("NWell", "nBuLay"), ("NWell", "ntap"), ("ntap", "Cont"), ("iso_p
                ("Metal3", "Via3"), ("Via3", "Metal4"), ("Metal4", "Via4"), ("Via4", "Metal5"), ("Metal5", "TopVia1"),
                ("TopVia1", "TopMetal1")]
 
-Instance = namedtuple("Instance", "name kind nodes length width")
+Instance = namedtuple("Instance", "name nodes length width")
 
 
 class Unreadable(Exception):
@@ -181,7 +182,7 @@ def value(text):
 
 
 def read_wells(path):
-    """The isolbox and ddnwpsub instances of the well netlist: name, kind, nodes, l and w (um)."""
+    """The isolbox instances of the well netlist: name, nodes, l and w (um)."""
     try:
         with open(path) as file:
             text = file.read()
@@ -216,15 +217,14 @@ def read_wells(path):
         if not positional or words[len(positional)] != positional[-1]:
             raise Unreadable(f"{where}: cannot parse '{' '.join(words)}'")
         *nodes, kind = positional
-        if kind.lower() not in DIODES:
-            raise Unreadable(f"{where}: {words[0]} is a {kind}; the check knows only {' and '.join(DIODES)}")
-        kind = kind.lower()
-        if len(nodes) != len(DIODES[kind]):
-            raise Unreadable(f"{where}: {words[0]} has {len(nodes)} nodes, {kind} has {len(DIODES[kind])}")
+        if kind.lower() != BOX:
+            raise Unreadable(f"{where}: {words[0]} is a {kind}; the check knows only {BOX}")
+        if len(nodes) != len(BOX_NODES):
+            raise Unreadable(f"{where}: {words[0]} has {len(nodes)} nodes, {kind} has {len(BOX_NODES)}")
         sizes = {key.lower(): value(given) for key, given in parameters}
         if sorted(sizes) != ["l", "w"] or len(parameters) != 2 or not all(size and size > 0 for size in sizes.values()):
             raise Unreadable(f"{where}: {words[0]} needs exactly w and l as positive lengths")
-        instances.append(Instance(words[0], kind, tuple(node.upper() for node in nodes), sizes["l"], sizes["w"]))
+        instances.append(Instance(words[0], tuple(node.upper() for node in nodes), sizes["l"], sizes["w"]))
     if subcircuit is None:
         raise Unreadable(f"no subcircuit in {path}")
     if subcircuit:
@@ -322,7 +322,7 @@ def isolation_boxes(dbu, layers, nets, instances, substrate, well_nets):
             continue
         size = tuple(sorted((outer.width(), outer.height()), reverse=True))
         drawn.append((box, (size, nets.name("nBuLay", polygon), nets.name("iso_pwell", pwells[0]))))
-    missing = Counter(box_key(instance, dbu) for instance in instances if instance.kind == "isolbox")
+    missing = Counter(box_key(instance, dbu) for instance in instances)
     for box, key in drawn:
         if missing[key]:
             missing[key] -= 1
@@ -331,11 +331,9 @@ def isolation_boxes(dbu, layers, nets, instances, substrate, well_nets):
         lines.append(f"  {place(box, dbu)}: l={length * dbu:g} w={width * dbu:g} um, deep n-well on "
                      f"{net_text(deep)}, p-well on {net_text(pwell)}, no such isolbox in core_wells")
     # An isolbox left over with its p-well on its deep n-well keeps only the deep n-well to substrate junction, which
-    # stands for a plain n-well as a ddnwpsub does, if a plain n-well is drawn on that net.
-    boxes, junctions = [], [instance for instance in instances if instance.kind == "ddnwpsub"]
+    # stands for a plain n-well if one is drawn on that net.
+    boxes, junctions = [], []
     for instance in instances:
-        if instance.kind != "isolbox":
-            continue
         key = box_key(instance, dbu)
         if missing[key] and instance.nodes[0] == instance.nodes[1] and instance.nodes[1] in well_nets:
             missing[key] -= 1

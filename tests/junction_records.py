@@ -22,7 +22,17 @@ def quiet(time):
     return {column: np.full(len(time), LEVELS[column.split("_")[0]]) for column in NODES}
 
 
-def write(path, waves, columns):
-    """An ngspice wrdata file of the named columns, time first."""
-    rows = np.column_stack([waves[name] for name in columns])
-    path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")
+def record(rail, en, nodes=None, end_us=9.0):
+    """Piecewise-linear VBOOT and EN on a grid that holds every knot, times in us; junction nodes at rest but those given."""
+    nodes = nodes or {}
+    knots = [t for wave in (rail, en, *nodes.values()) for t, _ in wave]
+    time_us = np.union1d(np.linspace(0, end_us, int(round(end_us * 1000)) + 1), [t for t in knots if t <= end_us])
+
+    def wave(points):
+        t, v = zip(*points)
+        return np.interp(time_us, t, v)
+
+    waves = quiet(time_us)
+    waves.update({name: wave(points) for name, points in nodes.items()})
+    waves.update({"time": time_us * 1e-6, "vboot": wave(rail), "en": wave(en)})
+    return waves

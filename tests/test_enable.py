@@ -1,16 +1,11 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from junction_records import NODES, QUIET_DIP_MV, QUIET_STRESS_PCT, quiet, write
+from junction_records import NODES, QUIET_DIP_MV, QUIET_STRESS_PCT, record as junction_record
 from measure import enable
 from measure.waveform import MeasureError
+from records import figures_of, run_script, write_record
 
-ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
 # EN falls at 1 us and rises again at 3 us, each edge centred on its time
 EN = ((0, VDD), (0.9995, VDD), (1.0005, 0.0), (2.9995, 0.0), (3.0005, VDD))
@@ -21,19 +16,7 @@ BACK_US = 0.6625
 
 
 def record(rail=RESTART, en=EN, nodes=None, end_us=5.0):
-    """Piecewise-linear waves on a grid that holds every knot, times in us; junction nodes at rest but those given."""
-    nodes = nodes or {}
-    knots = [t for wave in (rail, en, *nodes.values()) for t, _ in wave]
-    time_us = np.union1d(np.linspace(0, end_us, int(round(end_us * 1000)) + 1), [t for t in knots if t <= end_us])
-
-    def wave(points):
-        t, v = zip(*points)
-        return np.interp(time_us, t, v)
-
-    waves = quiet(time_us)
-    waves.update({name: wave(points) for name, points in nodes.items()})
-    waves.update({"time": time_us * 1e-6, "vboot": wave(rail), "en": wave(en)})
-    return waves
+    return junction_record(rail, en, nodes, end_us)
 
 
 def measure(waves, target=2.7):
@@ -136,23 +119,11 @@ COLUMNS = ("time", "vboot", "en", "run", *NODES)
 
 def write_enable(folder, waves, columns=COLUMNS):
     waves = {**waves, "run": np.zeros(len(waves["time"]))}
-    write(folder / "enable.txt", waves, columns)
+    write_record(folder / "enable.txt", waves, columns)
 
 
 def script(folder, arguments=(), **settings):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "SIGNOFF_SEL": "1.0"})
-    environment.update(settings)
-    environment = {key: value for key, value in environment.items() if value is not None}
-    return subprocess.run(
-        [sys.executable, "-m", "measure.enable", *arguments],
-        cwd=ROOT, env=environment, capture_output=True, text=True,
-    )
-
-
-def figures_of(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(number) for name, number in (line.split(" = ") for line in result.stdout.splitlines())}
+    return run_script("measure.enable", folder, arguments, **settings)
 
 
 def test_script_prints_figures(tmp_path):

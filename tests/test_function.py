@@ -1,35 +1,17 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
-import numpy as np
 import pytest
 
-from junction_records import NODES, QUIET_DIP_MV, QUIET_STRESS_PCT, quiet, write
+from junction_records import NODES, QUIET_DIP_MV, QUIET_STRESS_PCT, record as junction_record
 from measure import bands, function
 from measure.waveform import MeasureError
+from records import figures_of, run_script, write_record
 
-ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
 ENABLE_US = 1.005
 SETTLED = [(0, 1.1), (1, 1.1), (3, 2.7)]
 
 
 def record(rail, end_us=9.0, en=((0, 0.0), (1.0, 0.0), (1.01, VDD)), nodes=None):
-    """Piecewise-linear waves on a grid that holds every knot, times in us; junction nodes at rest but those given."""
-    nodes = nodes or {}
-    knots = [t for wave in (rail, en, *nodes.values()) for t, _ in wave]
-    time_us = np.union1d(np.linspace(0, end_us, int(round(end_us * 1000)) + 1), [t for t in knots if t <= end_us])
-
-    def wave(points):
-        t, v = zip(*points)
-        return np.interp(time_us, t, v)
-
-    waves = quiet(time_us)
-    waves.update({name: wave(points) for name, points in nodes.items()})
-    waves.update({"time": time_us * 1e-6, "vboot": wave(rail), "en": wave(en)})
-    return waves
+    return junction_record(rail, en, nodes, end_us)
 
 
 def measure(waves, target=2.7, step_us=6.0):
@@ -275,26 +257,17 @@ COLUMNS = ("time", "vboot", "en", *NODES)
 
 
 def write_function(folder, waves, columns=COLUMNS):
-    write(folder / "function.txt", waves, columns)
+    write_record(folder / "function.txt", waves, columns)
 
 
 def script(folder, arguments=("--step", "6e-6"), **settings):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "SIGNOFF_SEL": "1.0"})
-    environment.update(settings)
-    environment = {key: value for key, value in environment.items() if value is not None}
-    return subprocess.run(
-        [sys.executable, "-m", "measure.function", *arguments],
-        cwd=ROOT, env=environment, capture_output=True, text=True,
-    )
+    return run_script("measure.function", folder, arguments, **settings)
 
 
 def test_script_prints_figures(tmp_path):
     nodes = {"park": [(0, 0.0), (4, -0.2), (9, 0.0)], "a2_2": [(0, 2.0), (5, 1.85), (5.5, 2.0)]}
     write_function(tmp_path, record(SETTLED + dip(6.0, 0.3) + [(9, 2.7)], nodes=nodes))
-    result = script(tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = {name: float(number) for name, number in (line.split(" = ") for line in result.stdout.splitlines())}
+    figures = figures_of(script(tmp_path))
     assert list(figures) == [
         "t_start_us", "droop_mv", "recover_us", "stress_pct", "well_forward_mv", "pwell_dip_mv",
         "vboot_pre_v", "vboot_post_v", "vboot_peak_pct", "works",

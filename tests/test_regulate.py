@@ -1,16 +1,11 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from junction_records import NODES, QUIET_DIP_MV, QUIET_STRESS_PCT, quiet, write
+from junction_records import NODES, QUIET_DIP_MV, QUIET_STRESS_PCT, quiet
 from measure import regulate
 from measure.waveform import MeasureError
+from records import figures_of, run_script, write_record
 
-ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
 EDGE_US = 0.001
 
@@ -217,23 +212,11 @@ def write_regulate(folder, waves, columns=COLUMNS, nodes=None):
     waves = {**quiet(waves["time"]), **waves}
     for name, points in (nodes or {}).items():
         waves[name] = np.interp(waves["time"] * 1e6, *zip(*points))
-    write(folder / "regulate.txt", waves, columns)
+    write_record(folder / "regulate.txt", waves, columns)
 
 
 def script(folder, arguments=("--settle", "1.1e-6"), **settings):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "SIGNOFF_SEL": "1.0", "SIGNOFF_ILOAD": "0.0002"})
-    environment.update(settings)
-    environment = {key: value for key, value in environment.items() if value is not None}
-    return subprocess.run(
-        [sys.executable, "-m", "measure.regulate", *arguments],
-        cwd=ROOT, env=environment, capture_output=True, text=True,
-    )
-
-
-def figures_of(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(number) for name, number in (line.split(" = ") for line in result.stdout.splitlines())}
+    return run_script("measure.regulate", folder, arguments, **{"SIGNOFF_ILOAD": "0.0002", **settings})
 
 
 def test_script_under_load(tmp_path):

@@ -219,7 +219,7 @@ WELLS = """\
 .subckt core_wells VDD VSS V1 WELL
 * box and well
 xbox V1 VDD VSS isolbox w=5u l=6u
-xwell WELL VSS ddnwpsub
+xwell WELL WELL VSS isolbox
 + w=3u l=4u
 .ends core_wells
 """
@@ -238,12 +238,6 @@ def test_wells_match_passes(tmp_path):
     assert "labels 4, violations 0" in rule_line(output, "PORT")
     assert "boxes 1, instances 1, violations 0" in rule_line(output, "ISOBOX")
     assert "worst 0.0%, nets 1, violations 0" in rule_line(output, "NWELL")
-
-
-def test_shorted_isolbox_stands_for_plain_well(tmp_path):
-    code, output = run_wells(tmp_path, WELLS.replace("xwell WELL VSS ddnwpsub", "xwell WELL WELL VSS isolbox"))
-    assert code == 0, output
-    assert "boxes 1, instances 1, violations 0" in rule_line(output, "ISOBOX")
 
 
 def test_box_on_wrong_net_fails(tmp_path):
@@ -284,7 +278,8 @@ def test_unlabelled_well_fails(tmp_path):
 @pytest.mark.parametrize("line, message", [
     (".param scale=1", "cannot parse '.param scale=1'"),
     ("xcap WELL VSS cap_cmim w=3u l=4u", "xcap is a cap_cmim"),
-    ("xbig WELL VSS ddnwpsub w=3u l=4u m=2", "xbig needs exactly w and l"),
+    ("xbig WELL WELL VSS isolbox w=3u l=4u m=2", "xbig needs exactly w and l"),
+    ("xjunction WELL VSS ddnwpsub w=3u l=4u", "xjunction is a ddnwpsub"),
 ])
 def test_unparsable_netlist_fails(tmp_path, line, message):
     code, output = run_wells(tmp_path, WELLS.replace("* box and well", line))
