@@ -6,9 +6,10 @@ word-line pump regulation with no load
 venable enable 0 pwl(0 0 20n 0 21n {vdd})
 renable enable en 1k
 
-* the last whole burst cycle within 18 us, at tt and ss_cold the first after the start-up burst, which ends some
-* 15 and 17 us after EN, and at ff_hot a later one, as there a second burst follows the start-up burst within 2.5 us
-.csparam stop=18u
+* The window is the last whole burst cycle, and 28 us make it one that a burst after a whole idle opens. The start-up
+* burst, from 1 % under the target, overshoots less than a burst after an idle: the next bursts end 8.6 to 11.7 us
+* after EN at tt and ss_cold, and at ff_hot a second burst follows within 2.1 us and a third 10 to 12 us later.
+.csparam stop=28u
 * With no load the pump idles for microseconds between bursts. The guard holds the step to the busy step across
 * bursts and decisions, where longer steps stopped runs on "timestep too small" (doc/failures/whole-circuit-timestep.rst),
 * and lets it grow to 10 ns elsewhere; benches/rerun.py runs a deck that stops again with a shorter busy step.

@@ -231,7 +231,7 @@ Review of the corners and the drawn core
    * - DR-21
      - The 200 uA window cut bursts at both ends and the no-load window was the first cycle after start-up.
      - minor
-     - Under load the window runs from the first burst end after 0.3 us to the last burst end; with no load it is the last whole burst cycle within 18 us (see the note on the regulate burst window). A test record whose fixed window would cut a burst is among the measurement's tests.
+     - Under load the window runs from the first burst end after 0.3 us to the last burst end; with no load it is the last whole burst cycle of a 28 us run, which opens with a burst after a whole idle at every corner (see the note on the regulate burst window). A test record whose fixed window would cut a burst is among the measurement's tests.
      - regulate bench; ``tests/test_regulate.py``
      - Sign-off run of a56d9d9: mean VBOOT -0.15 to 0.47 % at 200 uA and 0.22 to 1.42 % with no load, ripple 43.5 to 87.5 mV, over whole burst cycles.
    * - DR-22
