@@ -52,16 +52,16 @@ corners                             tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the sign-off run ``signoff run signoff/pump.toml`` that ``.ci/run`` made on a clean clone of revision a56d9d9. The whole-circuit figures simulate Magic's extraction of the drawn pump core, with ``core_wells`` and the other blocks as schematics; the offset, tap and comparator figures come from the schematics of the divider and comparator. Minimum and maximum are taken over the three corners and, where the row names no range, both ranges and loads; typical is tt. Figures that miss their limit stand in ``signoff/pending`` (see Open items).
+Every figure in this table comes from the sign-off run ``signoff run signoff/pump.toml`` that ``.ci/run`` made on a clean clone of revision 6f0bd1b. The whole-circuit figures simulate Magic's extraction of the drawn pump core, with ``core_wells`` and the other blocks as schematics; the offset, tap and comparator figures come from the schematics of the divider and comparator. Minimum and maximum are taken over the three corners and, where the row names no range, both ranges and loads; typical is tt. Figures that miss their limit stand in ``signoff/pending`` (see Open items).
 
 ==================================================== ============== ====== ===== ===== =======================
 Row and conditions                                   Limit          Min    Typ   Max   Where min and max are
 ==================================================== ============== ====== ===== ===== =======================
 mean VBOOT error, 200 uA, SEL low (%)                -5 to 5        -0.106 0.359 0.468 ss_cold, ff_hot
 mean VBOOT error, 200 uA, SEL high (%)               -5 to 5        -0.149 0.237 0.237 ss_cold, tt
-mean VBOOT error, no load, SEL low (%)               -5 to 5        0.274  0.672 1.42  ss_cold, ff_hot
-mean VBOOT error, no load, SEL high (%)              -5 to 5        0.225  0.725 1.33  ss_cold, ff_hot
-mean VBOOT error with 3-sigma offset, worst case (%) at most 5                   3.19  goal of the run
+mean VBOOT error, no load, SEL low (%)               -5 to 5        0.634  0.956 1.55  ss_cold, ff_hot
+mean VBOOT error, no load, SEL high (%)              -5 to 5        0.389  0.708 0.998 ss_cold, ff_hot
+mean VBOOT error with 3-sigma offset, worst case (%) at most 5                   3.31  goal of the run
 offset sigma, output-referred, SEL low (%)           at most 1.667         0.571       tt, 30 samples
 offset sigma, output-referred, SEL high (%)          at most 1.667         0.587       tt, 30 samples
 ripple, 200 uA, SEL low (mV)                         at most 100    44.6   66.1  85.1  ss_cold, ff_hot
@@ -72,10 +72,10 @@ droop, 10 to 200 uA step in 10 ns, SEL high (mV)     at most 120    26.7   39.9 
 overshoot after EN, both ranges (%)                  at most 5      -0.269       2.17  ss_cold, ff_hot
 back in band after EN low under 200 uA (us)          at most 2      0.083        0.592 ff_hot, ss_cold
 overshoot after EN low under 200 uA (%)              at most 5      0.281        2.05  ss_cold, ff_hot
-standby supply current, no load (uA)                 at most 40     10.3         19.0  ss_cold, ff_hot
+standby supply current, no load (uA)                 at most 40     8.94         20.2  ss_cold, ff_hot
 supply power, 200 uA, SEL low, tt (mW)               at most 1.8           0.887
 efficiency, 200 uA, SEL low, tt, stretch (%)         at least 45           49.8
-device voltage over its kit rating (%)               at most 100    74.0         101.9 ss_cold, ff_hot (unmet)
+device voltage over its kit rating (%)               at most 100    75.4         101.9 ss_cold, ff_hot (unmet)
 forward bias of a junction into the substrate (mV)   at most 300    101          551   ss_cold, ff_hot (unmet)
 divider tap error on start-up ramps (%)              at least -0.25 -0.094 0.056 0.305 ff_hot
 comparator idle current (uA)                         at most 8      5.07   6.10  7.81  ss_cold, ff_hot
@@ -95,7 +95,7 @@ Supply current                            tt           ss_cold      ff_hot
 mean at 200 uA, SEL low / high (uA)       739 / 797    906 / 1041   704 / 753
 peak at 200 uA, SEL low / high (mA)       7.82 / 6.60  3.99 / 3.63  12.0 / 9.99
 RUN's duty at 200 uA, SEL low / high (%)  16.7 / 17.5  41.5 / 46.7  9.57 / 12.6
-standby, SEL low / high (uA)              11.8 / 11.6  10.3 / 11.0  18.5 / 19.0
+standby, SEL low / high (uA)              10.6 / 11.5  8.94 / 10.1  18.1 / 20.2
 ========================================= ============ ============ ============
 
 The macro carries 200 pF of thick-oxide MOS capacitance between VDD and VSS, sized from the charge of one clock edge of the phase drivers (about 5.4 pC) to keep the dip at each edge near 27 mV; its gate current is counted in the standby figure.
@@ -103,7 +103,7 @@ The macro carries 200 pF of thick-oxide MOS capacitance between VDD and VSS, siz
 Area
 ----
 
-Only the pump core is drawn. Its layout (``make layout``) covers 171,250 um2 with the five slices, their isolation boxes, the six reservoir units and room for two more. In the sign-off run of a56d9d9 it passes the kit's DRC, LVS against ``circuits/pump_core.spice`` and extraction, and the project's own LU.b, wide-line spacing and ``core_wells`` check. The isolation boxes and the n-well junctions, which Magic does not extract, are in ``circuits/core_wells.spice``, whose boxes and wells ``make rules`` holds equal to the GDS. The divider, comparator, ring oscillator and phase generators are not drawn.
+Only the pump core is drawn. Its layout (``make layout``) covers 171,250 um2 with the five slices, their isolation boxes, the six reservoir units and room for two more. In the sign-off run of 6f0bd1b it passes the kit's DRC, LVS against ``circuits/pump_core.spice`` and extraction, and the project's own LU.b, wide-line spacing and ``core_wells`` check. The isolation boxes and the n-well junctions, which Magic does not extract, are in ``circuits/core_wells.spice``, whose boxes and wells ``make rules`` holds equal to the GDS. The divider, comparator, ring oscillator and phase generators are not drawn.
 
 .. image:: plots/pump_core_layout.png
 
@@ -126,7 +126,7 @@ EN low for 0.8 us under 200 uA and high again at each corner with SEL high, from
 
 .. image:: plots/enable.png
 
-Mean VBOOT and efficiency against load current at tt, from ``make curves`` on revision a56d9d9 (extracted core, the regulate bench at 0, 50, 100, 150 and 200 uA):
+Mean VBOOT and efficiency against load current at tt, from ``make curves`` (extracted core, the regulate bench at 0, 50, 100, 150 and 200 uA; the runs under load on revision a56d9d9, whose loaded regulate deck 6f0bd1b keeps, and those with no load on 6f0bd1b):
 
 .. image:: plots/load_curve.png
 
@@ -145,7 +145,7 @@ pump               2 x slices(SEL) packets per ring period, each holding (Voc(SE
 supply             supply_idle, plus supply_running(SEL) + supply_gain(SEL) x pump current while the pump delivers
 ================== ==============================================================================================
 
-The model bench (``benches/model.py``) fits these parameters at each corner to the block benches, which it runs on the netlists that the sign-off passes it: the comparator bench for the trip points and delays, the phase bench for the ring frequency, start and freeze, a static deck for the divider and the capacitance on VBOOT, and the pump core, driven at the ring's frequency, at 3 % under and over its target for Voc and R. Voc and R are therefore a line through two points near the target, not the pump's open-circuit voltage: with SEL low at ss_cold the line gives 15.5 V and 34.6 kOhm. The bench then runs the model and a 1.3 us transistor-level regulate run at 200 uA in both ranges and compares the means of VBOOT over whole burst cycles. In the sign-off run of a56d9d9, whose core benches and transistor runs simulate the extracted core, the larger difference of the two ranges was 4.48 to 10.2 mV over the three corners (limit 30 mV).
+The model bench (``benches/model.py``) fits these parameters at each corner to the block benches, which it runs on the netlists that the sign-off passes it: the comparator bench for the trip points and delays, the phase bench for the ring frequency, start and freeze, a static deck for the divider and the capacitance on VBOOT, and the pump core, driven at the ring's frequency, at 3 % under and over its target for Voc and R. Voc and R are therefore a line through two points near the target, not the pump's open-circuit voltage: with SEL low at ss_cold the line gives 15.5 V and 34.6 kOhm. The bench then runs the model and a 1.3 us transistor-level regulate run at 200 uA in both ranges and compares the means of VBOOT over whole burst cycles. In the sign-off run of 6f0bd1b, whose core benches and transistor runs simulate the extracted core, the larger difference of the two ranges was 4.48 to 10.2 mV over the three corners (limit 30 mV).
 
 The parameters that the model bench fitted in that run:
 

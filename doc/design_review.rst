@@ -101,13 +101,13 @@ Second review
      - major
      - Each stage of a slice has one well shared by its two output PMOS, charged from each plate through a PMOS gated by the other plate. ``works`` is 0 when well_forward_mv exceeds 300 mV, and the project rows well_forward, well_forward_regulate and well_forward_enable hold it under 300 mV at every corner on every whole-circuit bench. The case held: a stage that restarts from its stage output after an idle or with EN high again still takes a plate above its well by more than 300 mV, and those rows stand in the pending list (DR-17, DR-18).
      - function, regulate and enable benches; rows function, well_forward, well_forward_regulate and well_forward_enable
-     - The first sign-off run gave 675 mV at tt and 497 mV at ff_hot on the first edges from rest; the sign-off run of 39e5829 gave 154 to 273 mV and 350 mV at ff_hot with SEL low, on the schematic. Sign-off run of a56d9d9, extracted core: well_forward_mv 230 to 401 mV on the function bench, 101 to 417 mV regulating and 269 to 551 mV with EN high again; the misses stand in the pending list (DR-17, DR-18).
+     - The first sign-off run gave 675 mV at tt and 497 mV at ff_hot on the first edges from rest; the sign-off run of 39e5829 gave 154 to 273 mV and 350 mV at ff_hot with SEL low, on the schematic. Sign-off run of 6f0bd1b, extracted core: well_forward_mv 230 to 401 mV on the function bench, 101 to 417 mV regulating and 269 to 551 mV with EN high again; the misses stand in the pending list (DR-17, DR-18).
    * - 2
      - The mean and ripple rows bind on the extracted pump core, but the only configuration judges the schematic, so added top-plate parasitics could take the mean out of its band unseen.
      - major
      - The pump core is drawn and holds only what Magic extracts; ``signoff/pump_core.toml``, of kind analog, runs DRC, LVS and extraction and judges core_output and the margin rows on the extraction, and every whole-circuit bench of ``signoff/pump.toml`` simulates the extracted core with ``core_wells`` beside it (DR-19).
      - rows core_output, core_margin_high and core_margin_low; rows vboot_mean and ripple on every whole-circuit bench
-     - Sign-off run of a56d9d9: the core rows are met on the extraction (least 7.18 % at ss_cold with SEL high), and on the extracted core in the whole circuit vboot_mean reads -0.15 to 1.42 % and ripple 43.5 to 87.5 mV at every corner.
+     - Sign-off run of 6f0bd1b: the core rows are met on the extraction (least 7.18 % at ss_cold with SEL high), and on the extracted core in the whole circuit vboot_mean reads -0.15 to 1.55 % and ripple 43.5 to 87.5 mV at every corner.
 
 Review of the first cut
 -----------------------
@@ -215,25 +215,25 @@ Review of the corners and the drawn core
      - major
      - The enable bench (EN low for 0.8 us under 200 uA, VBOOT drooped by 36 to 49 %, EN high again) with project rows on the return to the band, the peak after EN, the rating and the junctions. ``well_forward_mv`` covers every junction that can inject into the substrate, p+ against its n-well and n+ in the substrate, and ``pwell_dip_mv`` is printed in every whole-circuit deck; the p-wells stay tied to their deep n-wells. Four rest schemes were simulated (see the note on junctions at mode changes); none was kept, because a single plate rest level cannot keep both the rising plate under its well and the falling plate above the substrate while the wells rest at VDD.
      - enable bench; rows enable_back, enable_overshoot, well_forward_enable and rating_enable; figure pwell_dip_mv of every whole-circuit bench
-     - Sign-off run of a56d9d9, extracted core: VBOOT back in the band 0.083 to 0.59 us after EN rises (limit 2 us), peak 0.28 to 2.05 % over the target, rating 76 to 92.3 %; well_forward_enable 269 to 551 mV, met only at ss_cold with SEL high; pwell_dip_mv at 200 uA 156 to 608 mV, explained in the note on junctions at mode changes. well_forward_enable and plate_rest stand in the pending list.
+     - Sign-off run of 6f0bd1b, extracted core: VBOOT back in the band 0.083 to 0.59 us after EN rises (limit 2 us), peak 0.28 to 2.05 % over the target, rating 76 to 92.3 %; well_forward_enable 269 to 551 mV, met only at ss_cold with SEL high; pwell_dip_mv at 200 uA 156 to 608 mV, explained in the note on junctions at mode changes. well_forward_enable and plate_rest stand in the pending list.
    * - DR-18
      - Only the function bench computed the device voltages and junctions, so the regulate runs, where the plates swing hardest and the wells idle longest, were never judged; a plate-rest device's drain was expected to pass its rating on the first packets after a long idle at ff_hot.
      - major
      - Every whole-circuit deck saves the plates, wells, phases, V1 and PARK of the five slices, and ``measure/junctions.py`` computes ``stress_pct``, ``well_forward_mv`` and ``pwell_dip_mv`` from them. Project rows rating_regulate, well_forward_regulate, rating_enable and well_forward_enable hold the same limits as the rows on the function bench. The regulate decks start with the wells at their stage outputs, and their junctions are judged from the settling time on.
      - rows rating_regulate and well_forward_regulate at the three corners, both ranges and both loads
-     - Sign-off run of a56d9d9, extracted core: rating_regulate 74 to 92.5 % except 101.9 % at ff_hot with SEL high and no load, where a stage-2 plate reaches 3.36 V against its plate-rest device on the first burst after an idle, as the review expected; well_forward_regulate 101 to 237 mV except after an idle with no load (339 mV at tt with SEL low, 417 and 362 mV at ff_hot) and at ff_hot with SEL low and 200 uA (322 mV). Both rows stand in the pending list, rating_regulate with three recorded attempts (see the note on junctions at mode changes).
+     - Sign-off run of 6f0bd1b, extracted core: rating_regulate 75.4 to 92.5 % except 101.9 % at ff_hot with SEL high and no load, where a stage-2 plate reaches 3.36 V against its plate-rest device on the first burst after an idle, as the review expected; well_forward_regulate 101 to 237 mV except after an idle with no load (339 mV at tt with SEL low, 417 and 362 mV at ff_hot) and at ff_hot with SEL low and 200 uA (322 mV). Both rows stand in the pending list, rating_regulate with three recorded attempts (see the note on junctions at mode changes).
    * - DR-19
      - The pump_core configuration failed LVS and extraction on the kit's isolation box, so its three rows had no figure and the whole-circuit benches simulated the schematic with typed-in wire loads.
      - critical
      - pump_core holds only what Magic extracts, with V1 and its ten n-wells as ports labelled in the layout; the schematic-only cell core_wells carries the ten boxes and the eleven n-well junctions; ``make rules`` holds both to the GDS; ``layout/fingers.py`` joins the fingers of Magic's extraction (see the note on the extracted pump core); pump_core has its layout key in the whole-pump configuration.
      - ``signoff run signoff/pump_core.toml`` (DRC, LVS, extraction, rows core_output, core_margin_high and core_margin_low); ``make rules``; every whole-circuit bench
-     - Sign-off run of a56d9d9: pump_core passes DRC, LVS and extraction (SIGNOFF PASS), and core_output, core_margin_high and core_margin_low are met on the extraction, least 7.18 % at ss_cold with SEL high and 28.4 % with SEL low; every whole-circuit bench simulates the joined extraction.
+     - Sign-off run of 6f0bd1b: pump_core passes DRC, LVS and extraction (SIGNOFF PASS), and core_output, core_margin_high and core_margin_low are met on the extraction, least 7.18 % at ss_cold with SEL high and 28.4 % with SEL low; every whole-circuit bench simulates the joined extraction.
    * - DR-21
      - The 200 uA window cut bursts at both ends and the no-load window was the first cycle after start-up.
      - minor
      - Under load the window runs from the first burst end after 0.3 us to the last burst end; with no load it is the last whole burst cycle of a 28 us run, which opens with a burst after a whole idle at every corner (see the note on the regulate burst window). A test record whose fixed window would cut a burst is among the measurement's tests.
      - regulate bench; ``tests/test_regulate.py``
-     - Sign-off run of a56d9d9: mean VBOOT -0.15 to 0.47 % at 200 uA and 0.22 to 1.42 % with no load, ripple 43.5 to 87.5 mV, over whole burst cycles.
+     - Sign-off run of 6f0bd1b: mean VBOOT -0.15 to 0.47 % at 200 uA and 0.39 to 1.55 % with no load, ripple 43.5 to 87.5 mV at 200 uA, over whole burst cycles.
    * - DR-22
      - Comments and documents stated what the runs did not show.
      - minor
@@ -277,4 +277,4 @@ Review of the revised plan
      - minor
      - The mode change is a bench of its own, enable, with its own windows; the function bench is unchanged.
      - enable bench
-     - Sign-off run of a56d9d9: the function bench keeps its windows (start-up 0.15 to 0.67 us, droop 26.7 to 39.9 mV), and the enable bench's own give 0.083 to 0.59 us back to the band.
+     - Sign-off run of 6f0bd1b: the function bench keeps its windows (start-up 0.15 to 0.67 us, droop 26.7 to 39.9 mV), and the enable bench's own give 0.083 to 0.59 us back to the band.

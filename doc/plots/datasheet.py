@@ -126,13 +126,14 @@ def main():
     parser.add_argument("--spec", type=Path, required=True, help="the spec folder of a sign-off run of signoff/pump.toml")
     parser.add_argument("--curves", type=Path, default=ROOT / "build" / "curves", help="the folder of make curves")
     parser.add_argument("--label", required=True, help="the run that made the waveforms, for the titles")
+    parser.add_argument("--curves-label", help="the runs of make curves, for the load curve's title; by default make curves on the label's revision")
     options = parser.parse_args()
     try:
         startup(options.spec, options.label)
         load_step(options.spec, options.label)
         ripple(options.spec, options.label)
         enable(options.spec, options.label)
-        load_curve(options.curves, f"make curves on {options.label.split()[-1]}")
+        load_curve(options.curves, options.curves_label or f"make curves on {options.label.split()[-1]}")
     except (MeasureError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -31,7 +31,7 @@ A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with h
 
 ## Results
 
-Every whole-circuit figure below comes from the sign-off run `signoff run signoff/pump.toml` that `.ci/run` made on a clean clone of revision a56d9d9, and simulates Magic's extraction of the drawn pump core (`layout/fingers.py` joins its fingers) with `core_wells` and the other blocks as schematics; the core rows come from `signoff run signoff/pump_core.toml` in the same run, on the extracted core alone, and the trip, divider and comparator figures from the schematics of those blocks. Where two figures share a cell they are SEL low / high. Bold figures miss their limit and stand in `signoff/pending`.
+Every figure in this section comes from the sign-off run that `.ci/run` made on a clean clone of revision 6f0bd1b: `signoff run signoff/pump.toml` for the whole pump and the blocks, and `signoff run signoff/pump_core.toml` for the core rows. The Netlist column says what each row simulates: the extracted core is Magic's extraction of the drawn pump core (`layout/fingers.py` joins its fingers) with `core_wells` and the other blocks as schematics, and the trip, divider and comparator figures come from the schematics of those blocks. Where two figures share a cell they are SEL low / high. Bold figures miss their limit and stand in `signoff/pending`.
 
 | Row and figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -42,11 +42,11 @@ Every whole-circuit figure below comes from the sign-off run `signoff run signof
 | overshoot after EN (vboot_peak_pct, SEL low / high) | max 5 % | 1.13 / 0.669 | 0.0229 / -0.269 | 2.17 / 1.63 | extracted core |
 | well_forward, function bench (mV, SEL low / high) | max 300 mV | 272 / 230 | **382** / **401** | **364** / 297 | extracted core |
 | vboot_mean at 200 uA (%, SEL low / high) | -5 to 5 % | 0.359 / 0.237 | -0.106 / -0.149 | 0.468 / 0.18 | extracted core |
-| vboot_mean with no load (%, SEL low / high) | -5 to 5 % | 0.672 / 0.725 | 0.274 / 0.225 | 1.42 / 1.33 | extracted core |
+| vboot_mean with no load (%, SEL low / high) | -5 to 5 % | 0.956 / 0.708 | 0.634 / 0.389 | 1.55 / 0.998 | extracted core |
 | ripple at 200 uA (mV, SEL low / high) | max 100 mV (stretch 50) | 66.1 / 65.2 | 44.6 / 43.5 | 85.1 / 87.5 | extracted core |
-| standby, no load (uA, SEL low / high) | max 40 uA | 11.8 / 11.6 | 10.3 / 11 | 18.5 / 19 | extracted core |
-| rating_regulate, 200 uA / no load (%, SEL low / high) | max 100 % | 79 / 89.2, 76.3 / 89 | 77.5 / 86.1, 74 / 85.9 | 83.1 / 92.5, 85.6 / **101.9** | extracted core |
-| well_forward_regulate, 200 uA / no load (mV, SEL low / high) | max 300 mV | 222 / 168, **339** / 170 | 123 / 101, 220 / 107 | **322** / 237, **417** / **362** | extracted core |
+| standby, no load (uA, SEL low / high) | max 40 uA | 10.6 / 11.5 | 8.94 / 10.1 | 18.1 / 20.2 | extracted core |
+| rating_regulate, 200 uA / no load (%, SEL low / high) | max 100 % | 79 / 89.2, 77.8 / 89.2 | 77.5 / 86.1, 75.4 / 86.2 | 83.1 / 92.5, 85.6 / **101.9** | extracted core |
+| well_forward_regulate, 200 uA / no load (mV, SEL low / high) | max 300 mV | 222 / 168, **339** / 170 | 123 / 101, 228 / 109 | **322** / 237, **417** / **362** | extracted core |
 | enable_back (t_back_us, SEL low / high) | max 2 us | 0.158 / 0.139 | 0.592 / 0.425 | 0.0978 / 0.0832 | extracted core |
 | enable_overshoot (%, SEL low / high) | max 5 % | 1.31 / 1.1 | 0.281 / 0.379 | 2.05 / 1.6 | extracted core |
 | rating_enable (%, SEL low / high) | max 100 % | 78.8 / 89 | 76 / 86 | 83.1 / 92.3 | extracted core |
@@ -61,7 +61,7 @@ Every whole-circuit figure below comes from the sign-off run `signoff run signof
 | model_agreement, model against transistors at 200 uA (mV) | max 30 mV | 4.95 | 4.48 | 10.2 | model against the extracted core |
 | core_output, core_margin_low and core_margin_high, the extracted core alone at 200 uA (%, SEL low / high) | min -5 %; margins min 8.18 / 3.33 % | 46.5 / 20.5 | 28.4 / 7.18 | 60.6 / 31.8 | extracted core alone |
 
-The output-referred sigma of the comparator and divider offset, from 30 fixed-seed mismatch samples of the trip bench at tt on the schematic, is 0.571 % with SEL low and 0.587 % with SEL high (limit 1.667 %), and the goal vboot_mean_with_offset_pct reads 3.19 % (limit 5 %).
+The output-referred sigma of the comparator and divider offset, from 30 fixed-seed mismatch samples of the trip bench at tt on the schematic, is 0.571 % with SEL low and 0.587 % with SEL high (limit 1.667 %), and the goal vboot_mean_with_offset_pct reads 3.31 % (limit 5 %).
 
 The open items of `signoff/pending`, each with its figures and recorded attempts there:
 
@@ -96,7 +96,7 @@ The comparator's cross-coupled loads drawn at the diodes' width was tried on a c
 
 ![pump core layout](doc/plots/pump_core_layout.png)
 
-| Check, in the sign-off run of a56d9d9 | Result |
+| Check, in the sign-off run of 6f0bd1b | Result |
 |---|---|
 | area | 171,250 um2 |
 | DRC, the kit's KLayout deck (`signoff run signoff/pump_core.toml`) | 0 errors |
@@ -113,13 +113,13 @@ The main job, the function bench at the typical corner in both ranges with its f
 
     make function SEL=0 && make function SEL=1
 
-Each run builds the layout and its extraction first, and prints the bench's figures, among them `attempts`, `works`, `t_start_us`, `well_forward_mv` and `pwell_dip_mv`, with the rows that they meet or miss. In the sign-off run of a56d9d9 the two runs at tt took 4.96 and 5.62 minutes of analysis time with eight runs sharing eight cores. `make enable SEL=1` runs the enable bench the same way.
+Each run builds the layout and its extraction first, and prints the bench's figures, among them `attempts`, `works`, `t_start_us`, `well_forward_mv` and `pwell_dip_mv`, with the rows that they meet or miss. In the sign-off run of 6f0bd1b the two runs at tt took 5.48 and 6.25 minutes of analysis time with eight runs sharing eight cores. `make enable SEL=1` runs the enable bench the same way.
 
 The tests of the measurements and of the model, which build the model first:
 
     python3 -m pytest -q tests
 
-`bash .ci/run` installs what it uses, builds the model, runs the tests, builds the pump core layout, checks it with the project's own rule script and extracts it, and then runs `signoff run` on every configuration in `signoff/` (`pump.toml` and `pump_core.toml`); it prints the open items, each configuration's checks and its last line, SIGNOFF OPEN for `pump.toml` and SIGNOFF PASS for `pump_core.toml` at this revision, and took 22.9 minutes on 8 cores on a clean clone of a56d9d9.
+`bash .ci/run` installs what it uses, builds the model, runs the tests, builds the pump core layout, checks it with the project's own rule script and extracts it, and then runs `signoff run` on every configuration in `signoff/` (`pump.toml` and `pump_core.toml`); it prints the open items, each configuration's checks and its last line, SIGNOFF OPEN for `pump.toml` and SIGNOFF PASS for `pump_core.toml` at this revision, and took 23.0 minutes on 8 cores on a clean clone of 6f0bd1b.
 
 Outside CI, `make curves` runs the regulate bench at tt at five loads in both ranges for the datasheet's load curve, `python3 doc/plots/datasheet.py` draws the datasheet's curves from a sign-off run and those runs, and `make records` fits the model at tt and runs its long load profiles, which rewrites `doc/records.rst`.
 
