@@ -45,7 +45,7 @@ Each run is a single-threaded ngspice. The table gives the analysis time that ng
      - 0.20 min, 204,765 / 0.15 min, 214,062
      - 0.14 min, 217,255 / 0.14 min, 215,211
 
-The time points are the same in every run of the same deck, but the analysis times vary by up to a third between sign-off runs with the machine's load. The whole sign-off run of ``signoff/pump.toml`` took 20.4 minutes on 8 cores, that of ``signoff/pump_core.toml`` 1.2 minutes, and the whole of ``.ci/run`` 23.0 minutes. Runs over the plan's 5 CPU minutes stand in the pending item whole_circuit_cpu_time.
+The time points are the same in every run of the same deck, but the analysis times vary with the machine's load: in the sign-off run of 0c8c3d8, whose decks and circuits are those of 6f0bd1b, each run took 0.65 to 1.11 times its time above, with the same time points. The whole sign-off run of ``signoff/pump.toml`` took 20.4 minutes on 8 cores, that of ``signoff/pump_core.toml`` 1.2 minutes, and the whole of ``.ci/run`` 23.0 minutes. Runs over the plan's 5 CPU minutes stand in the pending item whole_circuit_cpu_time.
 
 Block benches
 -------------
