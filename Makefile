@@ -114,7 +114,8 @@ curves: circuits/divider.spice build/extracted/pump_core_merged.spice
 	  $(SIM) regulate --corner tt --at sel=$$sel --at iload=$$current --out build/curves/sel$${sel}_iload$$current & \
 	done; done; wait
 
-# long load profiles of the model, outside CI; they rewrite doc/records.rst and doc/plots/record_refresh.png
+# long load profiles of the model at the three corners in both ranges, outside CI, with the parameters that the model
+# bench fitted in the last sign-off run (build/signoff/pump); they rewrite doc/records.rst and the record plots
 records: build/model/wlpump.so
 	python3 records/run.py
 

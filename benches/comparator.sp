@@ -16,8 +16,10 @@ xcref ref 0 cparasitic c=200f
 * the divider tap: about 10 kOhm and 0.2 pF
 * held 10 mV high until 300 ns, down at 0.25 mV/ns, held until 600 ns, up at 1.3 mV/ns,
 * held until 800 ns, then down in 10 ns so that RUN is high when EN falls
-.param above={vref+0.01} below={vref-0.01}
-vtap tapsource 0 pwl(0 {above} 300n {above} 380n {below} 600n {below} 615.4n {above} 800n {above} 810n {below} 1500n {below})
+* The model bench runs the ramps at the slopes of the regulating pump by setting fall_ramp and rise_ramp at the end.
+.param above={vref+0.01} below={vref-0.01} fall_ramp=80n rise_ramp=15.4n
+vtap tapsource 0 pwl(0 {above} 300n {above} {300n+fall_ramp} {below} 600n {below} {600n+rise_ramp} {above} 800n {above}
++ 810n {below} 1500n {below})
 xrtap tapsource tap 0 rhigh w=0.5u l=3u
 xctap tap 0 cparasitic c=200f
 

@@ -12,8 +12,10 @@ module wlpump (
   localparam real vboot_step_v = 3.2e-3;
   localparam real vdd_step_v = 2e-3;
   localparam real pump_step_a = 5e-6;
-  localparam real supply_step_a = 10e-6;
+  localparam real supply_step_a = 0.5e-6;
   localparam int code_top = 1023;
+  localparam int mantissa_top = 127;
+  localparam int exponent_top = 7;
 
   // inputs, most significant bit first as d_cosim lists them
   wire en = inputs[21];
@@ -22,17 +24,25 @@ module wlpump (
   wire [9:0] vboot_code = inputs[9:0];
 
   // parameters, in SI units
-  real divider_ratio_sel0, divider_ratio_sel1;
-  real trip_up_v, trip_down_v, delay_rise_s, delay_fall_s;
-  real ring_start_s, freeze_s, ring_frequency_hz, slices_sel0, slices_sel1;
-  real supply_v, pump_open_v_sel0, pump_open_v_sel1, pump_resistance_sel0, pump_resistance_sel1;
+  real divider_ratio_sel0, divider_ratio_sel1, divider_fast_ratio_sel0, divider_fast_ratio_sel1;
+  real divider_fast_time_s_sel0, divider_fast_time_s_sel1, divider_slow_ratio_sel0, divider_slow_ratio_sel1;
+  real divider_slow_time_s_sel0, divider_slow_time_s_sel1;
+  real trip_up_v, trip_down_v, delay_rise_s_sel0, delay_rise_s_sel1, delay_fall_s_sel0, delay_fall_s_sel1;
+  real ring_start_s_sel0, ring_start_s_sel1, freeze_s_sel0, freeze_s_sel1, ring_frequency_hz, slices_sel0, slices_sel1;
+  real supply_v;
+  real pump_low_v_sel0, pump_low_a_sel0, pump_high_v_sel0, pump_high_a_sel0, pump_open_v_sel0;
+  real pump_low_v_sel1, pump_low_a_sel1, pump_high_v_sel1, pump_high_a_sel1, pump_open_v_sel1;
   real supply_idle_a, supply_running_a_sel0, supply_running_a_sel1, supply_gain_sel0, supply_gain_sel1;
 
-  localparam int parameter_count = 21;
+  localparam int parameter_count = 39;
   localparam string parameter_names[parameter_count] = '{
-      "divider_ratio_sel0", "divider_ratio_sel1", "trip_up_v", "trip_down_v", "delay_rise_s", "delay_fall_s",
-      "ring_start_s", "freeze_s", "ring_frequency_hz", "slices_sel0", "slices_sel1", "supply_v",
-      "pump_open_v_sel0", "pump_open_v_sel1", "pump_resistance_sel0", "pump_resistance_sel1",
+      "divider_ratio_sel0", "divider_ratio_sel1", "divider_fast_ratio_sel0", "divider_fast_ratio_sel1",
+      "divider_fast_time_s_sel0", "divider_fast_time_s_sel1", "divider_slow_ratio_sel0", "divider_slow_ratio_sel1",
+      "divider_slow_time_s_sel0", "divider_slow_time_s_sel1", "trip_up_v", "trip_down_v", "delay_rise_s_sel0", "delay_rise_s_sel1", "delay_fall_s_sel0", "delay_fall_s_sel1",
+      "ring_start_s_sel0", "ring_start_s_sel1", "freeze_s_sel0", "freeze_s_sel1", "ring_frequency_hz",
+      "slices_sel0", "slices_sel1", "supply_v",
+      "pump_low_v_sel0", "pump_low_a_sel0", "pump_high_v_sel0", "pump_high_a_sel0", "pump_open_v_sel0",
+      "pump_low_v_sel1", "pump_low_a_sel1", "pump_high_v_sel1", "pump_high_a_sel1", "pump_open_v_sel1",
       "supply_idle_a", "supply_running_a_sel0", "supply_running_a_sel1", "supply_gain_sel0", "supply_gain_sel1"};
 
   function automatic bit is_digit(byte character);
@@ -114,20 +124,38 @@ module wlpump (
 
     divider_ratio_sel0 = value["divider_ratio_sel0"];
     divider_ratio_sel1 = value["divider_ratio_sel1"];
+    divider_fast_ratio_sel0 = value["divider_fast_ratio_sel0"];
+    divider_fast_ratio_sel1 = value["divider_fast_ratio_sel1"];
+    divider_fast_time_s_sel0 = value["divider_fast_time_s_sel0"];
+    divider_fast_time_s_sel1 = value["divider_fast_time_s_sel1"];
+    divider_slow_ratio_sel0 = value["divider_slow_ratio_sel0"];
+    divider_slow_ratio_sel1 = value["divider_slow_ratio_sel1"];
+    divider_slow_time_s_sel0 = value["divider_slow_time_s_sel0"];
+    divider_slow_time_s_sel1 = value["divider_slow_time_s_sel1"];
     trip_up_v = value["trip_up_v"];
     trip_down_v = value["trip_down_v"];
-    delay_rise_s = value["delay_rise_s"];
-    delay_fall_s = value["delay_fall_s"];
-    ring_start_s = value["ring_start_s"];
-    freeze_s = value["freeze_s"];
+    delay_rise_s_sel0 = value["delay_rise_s_sel0"];
+    delay_rise_s_sel1 = value["delay_rise_s_sel1"];
+    delay_fall_s_sel0 = value["delay_fall_s_sel0"];
+    delay_fall_s_sel1 = value["delay_fall_s_sel1"];
+    ring_start_s_sel0 = value["ring_start_s_sel0"];
+    ring_start_s_sel1 = value["ring_start_s_sel1"];
+    freeze_s_sel0 = value["freeze_s_sel0"];
+    freeze_s_sel1 = value["freeze_s_sel1"];
     ring_frequency_hz = value["ring_frequency_hz"];
     slices_sel0 = value["slices_sel0"];
     slices_sel1 = value["slices_sel1"];
     supply_v = value["supply_v"];
+    pump_low_v_sel0 = value["pump_low_v_sel0"];
+    pump_low_a_sel0 = value["pump_low_a_sel0"];
+    pump_high_v_sel0 = value["pump_high_v_sel0"];
+    pump_high_a_sel0 = value["pump_high_a_sel0"];
     pump_open_v_sel0 = value["pump_open_v_sel0"];
+    pump_low_v_sel1 = value["pump_low_v_sel1"];
+    pump_low_a_sel1 = value["pump_low_a_sel1"];
+    pump_high_v_sel1 = value["pump_high_v_sel1"];
+    pump_high_a_sel1 = value["pump_high_a_sel1"];
     pump_open_v_sel1 = value["pump_open_v_sel1"];
-    pump_resistance_sel0 = value["pump_resistance_sel0"];
-    pump_resistance_sel1 = value["pump_resistance_sel1"];
     supply_idle_a = value["supply_idle_a"];
     supply_running_a_sel0 = value["supply_running_a_sel0"];
     supply_running_a_sel1 = value["supply_running_a_sel1"];
@@ -135,25 +163,57 @@ module wlpump (
     supply_gain_sel1 = value["supply_gain_sel1"];
 
     // ranges
-    if (divider_ratio_sel0 <= 0 || divider_ratio_sel1 <= 0) $fatal(1, "divider ratios must be positive");
+    if (divider_ratio_sel0 <= 0 || divider_ratio_sel1 <= 0 || divider_fast_ratio_sel0 <= 0 || divider_fast_ratio_sel1 <= 0
+        || divider_slow_ratio_sel0 <= 0 || divider_slow_ratio_sel1 <= 0)
+      $fatal(1, "divider ratios must be positive");
+    if (divider_fast_time_s_sel0 <= 0 || divider_fast_time_s_sel1 <= 0 || divider_slow_time_s_sel0 <= 0 || divider_slow_time_s_sel1 <= 0)
+      $fatal(1, "divider times must be positive");
     if (trip_down_v > trip_up_v) $fatal(1, "trip_down_v lies above trip_up_v");
-    if (delay_rise_s < 0 || delay_fall_s < 0 || ring_start_s < 0 || freeze_s < 0)
+    if (delay_rise_s_sel0 < 0 || delay_rise_s_sel1 < 0 || delay_fall_s_sel0 < 0 || delay_fall_s_sel1 < 0 || ring_start_s_sel0 < 0 || ring_start_s_sel1 < 0 || freeze_s_sel0 < 0 || freeze_s_sel1 < 0)
       $fatal(1, "delays must not be negative");
     if (ring_frequency_hz <= 0 || supply_v <= 0) $fatal(1, "ring_frequency_hz and supply_v must be positive");
     if (slices_sel0 < 1 || slices_sel1 < 1 || slices_sel0 != $floor(slices_sel0) || slices_sel1 != $floor(slices_sel1))
       $fatal(1, "slice counts must be whole and at least 1");
-    if (pump_resistance_sel0 <= 0 || pump_resistance_sel1 <= 0) $fatal(1, "pump resistances must be positive");
+    if (!(pump_low_v_sel0 < pump_high_v_sel0 && pump_high_v_sel0 < pump_open_v_sel0 && pump_high_a_sel0 > 0)
+        || !(pump_low_v_sel1 < pump_high_v_sel1 && pump_high_v_sel1 < pump_open_v_sel1 && pump_high_a_sel1 > 0))
+      $fatal(1, "pump levels must rise from low to high to open, with a positive current at high");
     if (supply_idle_a < 0 || supply_running_a_sel0 < 0 || supply_running_a_sel1 < 0 || supply_gain_sel0 < 0 || supply_gain_sel1 < 0)
       $fatal(1, "supply figures must not be negative");
   end
 
-  // divider
-  real vboot, vdd, tap;
+  // codes to volts
+  real vboot, vdd;
   always_comb begin
     vboot = vboot_code * vboot_step_v;
     vdd = vdd_code * vdd_step_v;
-    tap = (sel ? divider_ratio_sel1 : divider_ratio_sel0) * vboot;
   end
+
+  // divider: the tap follows a fast change of VBOOT at the fast ratio, and relaxes to the dc ratio in two parts
+  // The string's capacitance to substrate makes it an RC line: part of the excess over the dc ratio decays in tens of
+  // nanoseconds and the rest in microseconds. Both parts are brought up to date on every code of VBOOT and every
+  // nanosecond, so that the tap also relaxes across a trip point while VBOOT holds its code.
+  real tap = 0, fast_excess = 0, slow_excess = 0, last_vboot = 0;
+  realtime last_time = 0;
+  bit following = 0;
+  task automatic follow();
+    real ratio = sel ? divider_ratio_sel1 : divider_ratio_sel0;
+    real fast_ratio = sel ? divider_fast_ratio_sel1 : divider_fast_ratio_sel0;
+    real slow_ratio = sel ? divider_slow_ratio_sel1 : divider_slow_ratio_sel0;
+    real fast_time = sel ? divider_fast_time_s_sel1 : divider_fast_time_s_sel0;
+    real slow_time = sel ? divider_slow_time_s_sel1 : divider_slow_time_s_sel0;
+    real elapsed = ($realtime - last_time) * 1e-9;
+    // the tap starts at the dc ratio once the inputs carry a supply
+    if (following) begin
+      fast_excess = fast_excess * $exp(-elapsed / fast_time) + (fast_ratio - slow_ratio) * (vboot - last_vboot);
+      slow_excess = slow_excess * $exp(-elapsed / slow_time) + (slow_ratio - ratio) * (vboot - last_vboot);
+    end
+    following = vdd > 0;
+    last_vboot = vboot;
+    last_time = $realtime;
+    tap = ratio * vboot + fast_excess + slow_excess;
+  endtask
+  always @(vboot or vdd or sel) follow();
+  always #1 follow();
 
   // comparator decision, held between the trip points
   logic decision = 0;
@@ -169,7 +229,7 @@ module wlpump (
     fork
       automatic logic level = decision;
       begin
-        #((level ? delay_rise_s : delay_fall_s) * 1s);
+        #((level ? (sel ? delay_rise_s_sel1 : delay_rise_s_sel0) : (sel ? delay_fall_s_sel1 : delay_fall_s_sel0)) * 1s);
         run_delayed = level;
       end
     join_none
@@ -185,7 +245,7 @@ module wlpump (
     fork
       automatic int number = burst;
       begin
-        #(ring_start_s * 1s);
+        #((sel ? ring_start_s_sel1 : ring_start_s_sel0) * 1s);
         if (stopped < number) begin
           started = number;
           delivering = 1;
@@ -197,17 +257,27 @@ module wlpump (
     fork
       automatic int number = burst;
       begin
-        #(freeze_s * 1s);
+        #((sel ? freeze_s_sel1 : freeze_s_sel0) * 1s);
         stopped = number;
         if (started <= number) delivering = 0;
       end
     join_none
 
-  // pump, open-circuit voltage scaled with the supply behind its output resistance
+  // pump current, piecewise linear in VBOOT through the core bench's two band levels and its open-circuit voltage
+  // VBOOT is referred to the bench's supply and the current scaled with VDD, as for a pump of fixed gain.
   function automatic real pump_source_current();
-    real open_v = (sel ? pump_open_v_sel1 : pump_open_v_sel0) * vdd / supply_v;
-    real resistance = sel ? pump_resistance_sel1 : pump_resistance_sel0;
-    real current = (open_v - vboot) / resistance;
+    real scale, level, current;
+    real low_v = sel ? pump_low_v_sel1 : pump_low_v_sel0;
+    real low_a = sel ? pump_low_a_sel1 : pump_low_a_sel0;
+    real high_v = sel ? pump_high_v_sel1 : pump_high_v_sel0;
+    real high_a = sel ? pump_high_a_sel1 : pump_high_a_sel0;
+    real open_v = sel ? pump_open_v_sel1 : pump_open_v_sel0;
+    if (vdd <= 0) return 0;
+    scale = vdd / supply_v;
+    level = vboot / scale;
+    if (level < high_v) current = low_a + (level - low_v) * (high_a - low_a) / (high_v - low_v);
+    else current = high_a * (open_v - level) / (open_v - high_v);
+    current = current * scale;
     return current > 0 ? current : 0;
   endfunction
 
@@ -242,6 +312,19 @@ module wlpump (
     return 10'($rtoi(count));
   endfunction
 
-  assign outputs = {run, code(supply_current, supply_step_a), code(pump_current, pump_step_a)};
+  // supply code: three exponent bits over seven mantissa bits, the current being mantissa * 2**exponent steps
+  // The idle current of 7 to 15 uA then reads within 0.25 uA, and the running current reaches 8.1 mA.
+  function automatic logic [9:0] floating_code(real value, real step);
+    real count = value / step;
+    real mantissa;
+    int exponent = 0;
+    if (count <= 0) return 0;
+    while (exponent < exponent_top && $floor(count / 2.0 ** exponent + 0.5) > mantissa_top) exponent++;
+    mantissa = $floor(count / 2.0 ** exponent + 0.5);
+    if (mantissa > mantissa_top) mantissa = mantissa_top;
+    return {3'(exponent), 7'($rtoi(mantissa))};
+  endfunction
+
+  assign outputs = {run, floating_code(supply_current, supply_step_a), code(pump_current, pump_step_a)};
 
 endmodule

@@ -72,11 +72,15 @@ aoutputs [run_bit
 .model output_bridge dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 bpump_code pump_code 0 v=512*v(pump_level9) + 256*v(pump_level8) + 128*v(pump_level7) + 64*v(pump_level6) + 32*v(pump_level5) +
 + 16*v(pump_level4) + 8*v(pump_level3) + 4*v(pump_level2) + 2*v(pump_level1) + 1*v(pump_level0)
+* the supply code is floating: three exponent bits over seven mantissa bits
 bsupply_code supply_code 0 v=512*v(supply_level9) + 256*v(supply_level8) + 128*v(supply_level7) + 64*v(supply_level6) + 32*v(supply_level5) +
 + 16*v(supply_level4) + 8*v(supply_level3) + 4*v(supply_level2) + 2*v(supply_level1) + 1*v(supply_level0)
+bsupply_mantissa supply_mantissa 0 v=64*v(supply_level6) + 32*v(supply_level5) + 16*v(supply_level4) + 8*v(supply_level3) +
++ 4*v(supply_level2) + 2*v(supply_level1) + 1*v(supply_level0)
+bsupply_scale supply_scale 0 v=(1 + v(supply_level7)) * (1 + 3*v(supply_level8)) * (1 + 15*v(supply_level9))
 
 * pump current into VBOOT, supply current from VDD, RUN at the supply's level
 bpump VSS VBOOT i=5u*v(pump_code)
-bsupply VDD VSS i=10u*v(supply_code)
+bsupply VDD VSS i=0.5u*v(supply_mantissa)*v(supply_scale)
 brun RUN VSS v=v(run_level)*v(VDD, VSS)
 .ends wlpump_model

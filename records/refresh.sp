@@ -1,14 +1,15 @@
-word-line bursts of a refresh cycle over 1 ms, real-number model, SEL high
+word-line bursts of a refresh cycle over 1 ms, real-number model
 .include ../model/wlpump_model.spice
 
-vsupply supply 0 1.2
+vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vreference reference 0 0.8
 rreference reference vref 1k
 ibias 0 ibias 1u
-* EN and SEL high from the start
+* EN high from the start, SEL by the run
 renable vdd en 1k
-rselect vdd sel 1k
+vselect select 0 {sel*vdd}
+rselect select sel 1k
 
 * load
 * 10 uA of leakage, and 16 refresh bursts a millisecond, one each 62.5 us from 20 us; each burst opens
@@ -19,7 +20,7 @@ vwindow window 0 pulse(0 1 20u 1n 1n 1.6u 62.5u)
 bload vboot 0 i = 10u + 200u * v(lines) * v(window)
 
 xdut vdd 0 vboot vref ibias en sel wlpump_model capacitance={capacitance} divider_resistance={divider_resistance}
-.ic v(vboot)=2.673
+.ic v(vboot)={0.99*(2.2+0.5*sel)}
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-supply ramp from 1.08 V to 1.32 V and back over 1 ms at 200 uA, real-number model, SEL high
+supply ramp from 1.08 V to 1.32 V and back over 1 ms at 200 uA, real-number model
 .include ../model/wlpump_model.spice
 
 * VDD rises from 1.08 V to 1.32 V over 480 us from 20 us, and falls back over the next 480 us
@@ -7,16 +7,17 @@ rsupply supply vdd 1
 vreference reference 0 0.8
 rreference reference vref 1k
 ibias 0 ibias 1u
-* EN and SEL high from the start
+* EN high from the start, SEL by the run
 renable vdd en 1k
-rselect vdd sel 1k
+vselect select 0 {sel*vdd}
+rselect select sel 1k
 
 * load
 cload vboot 0 100p
 iload vboot 0 200u
 
 xdut vdd 0 vboot vref ibias en sel wlpump_model capacitance={capacitance} divider_resistance={divider_resistance}
-.ic v(vboot)=2.673
+.ic v(vboot)={0.99*(2.2+0.5*sel)}
 
 .control
 set num_threads=1

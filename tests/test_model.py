@@ -17,7 +17,7 @@ RECORDS = ROOT / "build" / "model" / "cases"
 VBOOT_STEP = 3.2e-3
 VDD_STEP = 2e-3
 PUMP_STEP = 5e-6
-SUPPLY_STEP = 10e-6
+SUPPLY_STEP = 0.5e-6
 CODE_TOP = 1023
 
 # d_cosim's output delay in the subcircuit, and the decks' maximum step
@@ -70,9 +70,41 @@ def code(value, step):
 
 
 def pump(values, sel):
-    """Open-circuit voltage at the decks' supply and output resistance of one range."""
-    open_v = values[f"pump_open_v_sel{sel}"] * VDD / values["supply_v"]
-    return open_v, values[f"pump_resistance_sel{sel}"]
+    """Source and resistance of one range's band line at the decks' supply, where the case files put all three points on it."""
+    low_v, low_a = values[f"pump_low_v_sel{sel}"], values[f"pump_low_a_sel{sel}"]
+    resistance = (values[f"pump_high_v_sel{sel}"] - low_v) / (low_a - values[f"pump_high_a_sel{sel}"])
+    return (low_v + low_a * resistance) * VDD / values["supply_v"], resistance
+
+
+def pump_current(values, sel, vboot, vdd):
+    """The pump's current, piecewise linear through its band levels and its open-circuit voltage."""
+    scale = vdd / values["supply_v"]
+    level = vboot / scale
+    low_v, low_a = values[f"pump_low_v_sel{sel}"], values[f"pump_low_a_sel{sel}"]
+    high_v, high_a = values[f"pump_high_v_sel{sel}"], values[f"pump_high_a_sel{sel}"]
+    open_v = values[f"pump_open_v_sel{sel}"]
+    if level < high_v:
+        current = low_a + (level - low_v) * (high_a - low_a) / (high_v - low_v)
+    else:
+        current = high_a * (open_v - level) / (open_v - high_v)
+    return max(0.0, current * scale)
+
+
+def floating_code(value):
+    """The supply code: three exponent bits over seven mantissa bits."""
+    count = value / SUPPLY_STEP
+    if count <= 0:
+        return 0
+    exponent = 0
+    while exponent < 7 and math.floor(count / 2 ** exponent + 0.5) > 127:
+        exponent += 1
+    return exponent * 128 + min(math.floor(count / 2 ** exponent + 0.5), 127)
+
+
+def supply_of(codes):
+    """The supply current that codes stand for."""
+    codes = np.round(codes).astype(int)
+    return (codes % 128) * 2.0 ** (codes // 128) * SUPPLY_STEP
 
 
 def packet(values, sel):
@@ -97,10 +129,10 @@ def test_settling_follows_the_exponential(model):
     # RUN rises after the comparator's delay and stays high
     rises = crossings(time, waves["run"], VDD / 2, "rise")
     assert len(rises) == 1 and len(crossings(time, waves["run"], VDD / 2, "fall")) == 0
-    assert rises[0] == pytest.approx(values["delay_rise_s"] + LAG, abs=MAX_STEP)
+    assert rises[0] == pytest.approx(values["delay_rise_s_sel1"] + LAG, abs=MAX_STEP)
 
     # before the pump starts, the load and the divider drain the reservoir
-    start = values["delay_rise_s"] + values["ring_start_s"] + LAG
+    start = values["delay_rise_s_sel1"] + values["ring_start_s_sel1"] + LAG
     drain_tau = DIVIDER * CAPACITANCE
     initial_v = -load_current * DIVIDER + (start_v + load_current * DIVIDER) * math.exp(-start / drain_tau)
     assert waves["pump_code"][time < start - MAX_STEP].max() == 0
@@ -128,12 +160,15 @@ def test_settling_follows_the_exponential(model):
     # supply current: idle before the pump starts, then running plus the gain times the pump current
     codes = whole(waves["pump_code"]) & whole(waves["supply_code"])
     idle = codes & (time > LAG + MAX_STEP) & (time < start - MAX_STEP)
-    assert np.all(waves["supply_code"][idle] == code(values["supply_idle_a"], SUPPLY_STEP))
+    assert np.all(waves["supply_code"][idle] == floating_code(values["supply_idle_a"]))
+    # the idle current reads within a tenth
+    assert supply_of(waves["supply_code"][idle]) == pytest.approx(values["supply_idle_a"], rel=0.1)
     running = codes & after
     supply = (values["supply_idle_a"] + values["supply_running_a_sel1"]
-              + values["supply_gain_sel1"] * waves["pump_code"][running] * PUMP_STEP) / SUPPLY_STEP
-    bound = values["supply_gain_sel1"] * PUMP_STEP / 2 / SUPPLY_STEP + 0.5
-    assert np.all(np.abs(waves["supply_code"][running] - supply) <= bound + 1e-9)
+              + values["supply_gain_sel1"] * waves["pump_code"][running] * PUMP_STEP)
+    # the pump code's rounding, and half a step of the supply code, whose mantissa is at least 64 above 127 steps
+    bound = values["supply_gain_sel1"] * PUMP_STEP / 2 + np.maximum(SUPPLY_STEP / 2, supply / 128)
+    assert np.all(np.abs(supply_of(waves["supply_code"][running]) - supply) <= bound + 1e-12)
 
     # packets of the five slices, two each ring period
     changes = time[1:][np.diff(waves["pump_code"]) != 0]
@@ -158,8 +193,8 @@ def test_band_matches_trip_points(model, sel, start, stop):
     # VBOOT keeps rising from the tap's crossing until the pump freezes, and keeps falling until it starts again
     up_slope = ((open_v - top_v) / resistance - load_current - top_v / DIVIDER) / CAPACITANCE
     down_slope = (load_current + bottom_v / DIVIDER) / CAPACITANCE
-    overshoot = up_slope * (values["delay_fall_s"] + values["freeze_s"] + LAG)
-    undershoot = down_slope * (values["delay_rise_s"] + values["ring_start_s"] + LAG)
+    overshoot = up_slope * (values["delay_fall_s_sel1"] + values["freeze_s_sel1"] + LAG)
+    undershoot = down_slope * (values["delay_rise_s_sel1"] + values["ring_start_s_sel1"] + LAG)
 
     rises = crossings(time, waves["run"], VDD / 2, "rise")
     rises = rises[(rises > start) & (rises < stop)]
@@ -186,13 +221,12 @@ def test_codes_clamp_at_both_ends(model):
     for index, (vboot, sel, vdd) in enumerate(PHASES):
         at = np.searchsorted(time, (200 * index + 190) * 1e-9)
         vboot_code, vdd_code = code(vboot, VBOOT_STEP), code(vdd, VDD_STEP)
-        open_v = values[f"pump_open_v_sel{sel}"] * vdd_code * VDD_STEP / values["supply_v"]
-        current = max(0.0, (open_v - vboot_code * VBOOT_STEP) / values[f"pump_resistance_sel{sel}"])
+        current = pump_current(values, sel, vboot_code * VBOOT_STEP, vdd_code * VDD_STEP)
         supply = values["supply_idle_a"] + values[f"supply_running_a_sel{sel}"] + values[f"supply_gain_sel{sel}"] * current
         assert waves["vboot_code"][at] == vboot_code, f"phase {index}"
         assert waves["vdd_code"][at] == vdd_code, f"phase {index}"
         assert waves["pump_code"][at] == code(current, PUMP_STEP), f"phase {index}"
-        assert waves["supply_code"][at] == code(supply, SUPPLY_STEP), f"phase {index}"
+        assert waves["supply_code"][at] == floating_code(supply), f"phase {index}"
 
     # above full scale VBOOT reads 1023 and, below the open-circuit voltage, gets no current
     at = np.searchsorted(time, 390e-9)
@@ -210,7 +244,7 @@ def test_codes_clamp_at_both_ends(model):
 def garble(text, kind):
     lines = text.splitlines()
     if kind == "missing":
-        lines = [line for line in lines if not line.startswith("freeze_s ")]
+        lines = [line for line in lines if not line.startswith("freeze_s_sel1 ")]
     elif kind == "unknown":
         lines.append("freeze_time_s 0.7e-9")
     elif kind == "repeated":
@@ -221,7 +255,7 @@ def garble(text, kind):
 
 
 @pytest.mark.parametrize("kind, message", [
-    ("missing", "freeze_s missing"),
+    ("missing", "freeze_s_sel1 missing"),
     ("unknown", "unknown parameter freeze_time_s"),
     ("repeated", "trip_up_v given twice"),
     ("unparsable", "not a line of a name and a number"),
@@ -266,8 +300,8 @@ def test_regulation_at_200_ua(model):
     top_v, bottom_v = values["trip_up_v"] / ratio, values["trip_down_v"] / ratio
     up_slope = ((open_v - top_v) / resistance - 200e-6 - top_v / DIVIDER) / CAPACITANCE
     down_slope = (200e-6 + bottom_v / DIVIDER) / CAPACITANCE
-    overshoot = up_slope * (values["delay_fall_s"] + values["freeze_s"] + LAG)
-    undershoot = down_slope * (values["delay_rise_s"] + values["ring_start_s"] + LAG)
+    overshoot = up_slope * (values["delay_fall_s_sel1"] + values["freeze_s_sel1"] + LAG)
+    undershoot = down_slope * (values["delay_rise_s_sel1"] + values["ring_start_s_sel1"] + LAG)
     settled = vboot[time > 1e-6]
     assert settled.max() <= top_v + overshoot + VBOOT_STEP + up_slope * MAX_STEP
     assert settled.min() >= bottom_v - undershoot - VBOOT_STEP - down_slope * MAX_STEP
