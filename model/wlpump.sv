@@ -5,7 +5,7 @@
 
 module wlpump (
     input  wire [21:0] inputs,
-    output wire [20:0] outputs
+    output wire [21:0] outputs
 );
 
   // code steps
@@ -325,6 +325,8 @@ module wlpump (
     return {3'(exponent), 7'($rtoi(mantissa))};
   endfunction
 
-  assign outputs = {run, floating_code(supply_current, supply_step_a), code(pump_current, pump_step_a)};
+  // The delivering bit also goes out, and the subcircuit gates the pump current with it: ngspice at times drops an
+  // output event of d_cosim without a warning, and a pump code bit left set would then charge VBOOT without end.
+  assign outputs = {run, delivering, floating_code(supply_current, supply_step_a), code(pump_current, pump_step_a)};
 
 endmodule

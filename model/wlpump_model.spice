@@ -57,16 +57,16 @@ ainputs [en_level sel_level
 amodel [en_bit sel_bit
 + vdd_bit9 vdd_bit8 vdd_bit7 vdd_bit6 vdd_bit5 vdd_bit4 vdd_bit3 vdd_bit2 vdd_bit1 vdd_bit0
 + vboot_bit9 vboot_bit8 vboot_bit7 vboot_bit6 vboot_bit5 vboot_bit4 vboot_bit3 vboot_bit2 vboot_bit1 vboot_bit0]
-+ [run_bit
++ [run_bit delivering_bit
 + supply_bit9 supply_bit8 supply_bit7 supply_bit6 supply_bit5 supply_bit4 supply_bit3 supply_bit2 supply_bit1 supply_bit0
 + pump_bit9 pump_bit8 pump_bit7 pump_bit6 pump_bit5 pump_bit4 pump_bit3 pump_bit2 pump_bit1 pump_bit0] wlpump_cosim
 .model wlpump_cosim d_cosim simulation={library} delay=0.1n
 
 * output codes back to levels
-aoutputs [run_bit
+aoutputs [run_bit delivering_bit
 + supply_bit9 supply_bit8 supply_bit7 supply_bit6 supply_bit5 supply_bit4 supply_bit3 supply_bit2 supply_bit1 supply_bit0
 + pump_bit9 pump_bit8 pump_bit7 pump_bit6 pump_bit5 pump_bit4 pump_bit3 pump_bit2 pump_bit1 pump_bit0]
-+ [run_level
++ [run_level delivering_level
 + supply_level9 supply_level8 supply_level7 supply_level6 supply_level5 supply_level4 supply_level3 supply_level2 supply_level1 supply_level0
 + pump_level9 pump_level8 pump_level7 pump_level6 pump_level5 pump_level4 pump_level3 pump_level2 pump_level1 pump_level0] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
@@ -80,7 +80,7 @@ bsupply_mantissa supply_mantissa 0 v=64*v(supply_level6) + 32*v(supply_level5) +
 bsupply_scale supply_scale 0 v=(1 + v(supply_level7)) * (1 + 3*v(supply_level8)) * (1 + 15*v(supply_level9))
 
 * pump current into VBOOT, supply current from VDD, RUN at the supply's level
-bpump VSS VBOOT i=5u*v(pump_code)
+bpump VSS VBOOT i=5u*v(pump_code)*v(delivering_level)
 bsupply VDD VSS i=0.5u*v(supply_mantissa)*v(supply_scale)
 brun RUN VSS v=v(run_level)*v(VDD, VSS)
 .ends wlpump_model
