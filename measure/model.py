@@ -150,14 +150,6 @@ def run_ends(time, run, vdd, start):
     return [float(fall) for fall in falls if fall >= start]
 
 
-def cycle_mean(time, vboot, run, vdd, start):
-    """Mean of VBOOT over the whole burst cycles after start, from the first fall of RUN to the last."""
-    ends = run_ends(time, run, vdd, start)
-    if len(ends) < 2:
-        raise MeasureError(f"RUN falls {len(ends)} times after {start:g} s, fewer than the 2 that bound a cycle")
-    return time_mean(time, vboot, ends[0], ends[-1]), len(ends) - 1
-
-
 def step_figures(time, vboot, idd, run, vdd, step):
     """Droop after the load step, and mean, ripple, RUN duty and supply current over whole burst cycles after it."""
     pre = time_mean(time, vboot, step - PRE_STEP, step)

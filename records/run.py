@@ -29,6 +29,8 @@ FITTED = ROOT / "build" / "signoff" / "pump" / "spec" / "model"
 AGREEMENT = (("mean_v", "mean (mV)", 1e3), ("ripple_mv", "ripple (mV)", 1), ("droop_mv", "droop (mV)", 1),
              ("duty_pct", "duty (points)", 1), ("supply_ua", "supply (%)", None))
 WORKERS = 6
+# the stretch of the steps record that its plot shows: two steps up and two down
+STEPS_SHOWN = (20e-6, 22.2e-6)
 
 
 def read_pairs(path):
@@ -100,25 +102,61 @@ def envelope(vectors):
     return time[: blocks * 1000].reshape(blocks, 1000).mean(axis=1), shaped.min(axis=1), shaped.max(axis=1)
 
 
-def plot(name, traces, revision):
+def stretch(vectors, start, stop):
+    """VBOOT between start and stop as simulated."""
+    inside = (vectors["time"] >= start) & (vectors["time"] <= stop)
+    return vectors["time"][inside], vectors["v(vboot)"][inside]
+
+
+def band(axes, sel):
+    for level in (0.95 * TARGETS[sel], TARGETS[sel], 1.05 * TARGETS[sel]):
+        axes.axhline(level, color="grey", linewidth=0.6, linestyle="-" if level == TARGETS[sel] else "--")
+
+
+def plot_refresh(traces, revision):
+    """One panel for each corner and range: the envelope of VBOOT over the whole record."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, panels = plt.subplots(1, 2, figsize=(8, 2.8), dpi=100, sharex=True)
+    figure, panels = plt.subplots(len(CORNERS), 2, figsize=(8, 6), dpi=80, sharex=True)
+    for row, corner in enumerate(CORNERS):
+        for sel in (0, 1):
+            axes = panels[row][sel]
+            centre, lowest, highest = traces[corner, sel]
+            axes.fill_between(centre * 1e3, lowest, highest, linewidth=0, color="tab:blue")
+            band(axes, sel)
+            axes.set_title(f"{corner}, SEL {'high' if sel else 'low'}", fontsize=8)
+            axes.set_ylabel("VBOOT (V)", fontsize=8)
+            axes.tick_params(labelsize=7)
+    for axes in panels[-1]:
+        axes.set_xlabel("time (ms)", fontsize=8)
+    figure.suptitle(f"refresh record, real-number model, make records on {revision}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "plots" / "record_refresh.png")
+    plt.close(figure)
+
+
+def plot_steps(windows, revision):
+    """VBOOT through two of the record's steps at each corner, one panel for each range."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, panels = plt.subplots(1, 2, figsize=(8, 2.8), dpi=80)
     colors = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
     for sel, axes in zip((0, 1), panels):
         for corner in CORNERS:
-            centre, lowest, highest = traces[corner, sel]
-            axes.fill_between(centre * 1e3, lowest, highest, linewidth=0, color=colors[corner], label=corner)
-        for level in (0.95 * TARGETS[sel], TARGETS[sel], 1.05 * TARGETS[sel]):
-            axes.axhline(level, color="grey", linewidth=0.6, linestyle="--" if level != TARGETS[sel] else "-")
-        axes.set_xlabel("time (ms)")
-        axes.set_ylabel("VBOOT (V)")
-        axes.set_title(f"SEL {'high' if sel else 'low'}", fontsize=9)
+            time, vboot = windows[corner, sel]
+            axes.plot(time * 1e6, vboot, color=colors[corner], linewidth=0.6, label=corner)
+        band(axes, sel)
+        axes.set_xlabel("time (us)", fontsize=8)
+        axes.set_ylabel("VBOOT (V)", fontsize=8)
+        axes.set_title(f"SEL {'high' if sel else 'low'}", fontsize=8)
+        axes.tick_params(labelsize=7)
     panels[1].legend(fontsize=7, loc="lower right")
-    figure.suptitle(f"{name} record, real-number model, make records on {revision}", fontsize=9)
+    figure.suptitle(f"steps record from {STEPS_SHOWN[0] * 1e6:.0f} to {STEPS_SHOWN[1] * 1e6:.0f} us, 10 to 200 uA and back,"
+                    f" real-number model, make records on {revision}", fontsize=9)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "plots" / f"record_{name}.png")
+    figure.savefig(ROOT / "doc" / "plots" / "record_steps.png")
     plt.close(figure)
 
 
@@ -192,16 +230,18 @@ def main():
         cases = [(name, corner, sel) for name in RECORDS for corner in CORNERS for sel in (0, 1)]
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             runs = dict(zip(cases, pool.map(lambda case: simulate(*case, fitted[case[1]]), cases)))
-        results, traces = {}, {}
+        results, traces, windows = {}, {}, {}
         for (name, corner, sel), (raw, seconds) in runs.items():
             vectors = load_raw(raw)
             results[name, corner, sel] = figures(vectors, CORNERS[corner], TARGETS[sel])
             results[name, corner, sel]["analysis_s"] = seconds
-            if name in ("refresh", "steps"):
-                traces[name, corner, sel] = envelope(vectors)
+            if name == "refresh":
+                traces[corner, sel] = envelope(vectors)
+            elif name == "steps":
+                windows[corner, sel] = stretch(vectors, *STEPS_SHOWN)
             del vectors
-        for name in ("refresh", "steps"):
-            plot(name, {(corner, sel): traces[name, corner, sel] for corner in CORNERS for sel in (0, 1)}, revision)
+        plot_refresh(traces, revision)
+        plot_steps(windows, revision)
         agreements = {(corner, sel): agreement(fitted[corner], sel) for corner in CORNERS for sel in (0, 1)}
     except (BenchError, MeasureError, OSError, KeyError, ValueError) as error:
         print(f"records: {error}", file=sys.stderr)

@@ -144,21 +144,3 @@ def test_step_figures_need_two_bursts_after_settling():
     run[time > 0.6e-6] = 0.0
     with pytest.raises(MeasureError):
         model.step_figures(time, vboot, idd, run, 1.2, step)
-
-
-def test_cycle_mean_over_whole_cycles_only():
-    time = np.linspace(0, 1.3e-6, 130001)
-    cycle = 0.25e-6
-    phase = (time % cycle) / cycle
-    # RUN high for the first 40 % of each cycle; VBOOT a ramp up while it runs and down after
-    run = np.where(phase < 0.4, 1.2, 0.0)
-    vboot = 2.7 + 0.03 * np.where(phase < 0.4, phase / 0.4, (1 - phase) / 0.6)
-    mean, cycles = model.cycle_mean(time, vboot, run, 1.2, 0.3e-6)
-    assert cycles == 3
-    assert mean == pytest.approx(2.7 + 0.015, abs=1e-5)
-
-
-def test_cycle_mean_needs_two_burst_ends():
-    time = np.linspace(0, 1e-6, 1001)
-    with pytest.raises(MeasureError):
-        model.cycle_mean(time, np.full_like(time, 2.7), np.where(time < 0.5e-6, 1.2, 0.0), 1.2, 0.3e-6)
