@@ -52,7 +52,7 @@ corners                             tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the sign-off run ``signoff run signoff/pump.toml`` that ``.ci/run`` made on a clean clone of revision 6f0bd1b. The whole-circuit figures simulate Magic's extraction of the drawn pump core, with ``core_wells`` and the other blocks as schematics; the offset, tap and comparator figures come from the schematics of the divider and comparator. Minimum and maximum are taken over the three corners and, where the row names no range, both ranges and loads; typical is tt. Figures that miss their limit stand in ``signoff/pending`` (see Open items).
+Every figure in this table comes from the sign-off run ``signoff run signoff/pump.toml`` that ``.ci/run`` made on a clean clone of revision 016684a; every figure that is not the model's equals that of the sign-off run of 6f0bd1b. The whole-circuit figures simulate Magic's extraction of the drawn pump core, with ``core_wells`` and the other blocks as schematics; the offset, tap and comparator figures come from the schematics of the divider and comparator, and the model agreement rows compare the real-number model with the extracted core. Minimum and maximum are taken over the three corners and, where the row names no range, both ranges and loads; typical is tt. Figures that miss their limit stand in ``signoff/pending`` (see Open items).
 
 ==================================================== ============== ====== ===== ===== =======================
 Row and conditions                                   Limit          Min    Typ   Max   Where min and max are
@@ -79,7 +79,11 @@ device voltage over its kit rating (%)               at most 100    75.4        
 forward bias of a junction into the substrate (mV)   at most 300    101          551   ss_cold, ff_hot (unmet)
 divider tap error on start-up ramps (%)              at least -0.25 -0.094 0.056 0.305 ff_hot
 comparator idle current (uA)                         at most 8      5.07   6.10  7.81  ss_cold, ff_hot
-model agreement, mean VBOOT at 200 uA (mV)           at most 30     4.48   4.95  10.2  ss_cold, ff_hot
+model agreement, mean VBOOT at 200 uA (mV)           at most 30     3.31   8.41  14.3  ss_cold, ff_hot
+model agreement, ripple at 200 uA (mV)               at most 15     4.47   12.4  12.4  ss_cold, tt
+model agreement, droop after the step (mV)           at most 15     5.48   5.48  33.2  tt, ff_hot (unmet)
+model agreement, RUN duty at 200 uA (points)         at most 5      0.771  0.771 2.19  tt, ss_cold
+model agreement, supply current at 200 uA (%)        at most 10     0.751  2.39  2.39  ss_cold, tt
 ==================================================== ============== ====== ===== ===== =======================
 
 The device voltage and the junction rows are judged on every whole-circuit bench: the function bench from rest, the regulate benches from their settling time on, and the enable bench from EN's fall on. The pump starts, regulates and recovers from the load step (the row function) at tt in both ranges and at ff_hot with SEL high; at ss_cold and at ff_hot with SEL low only its junction figure misses. Forward bias beyond 300 mV comes where a stage restarts with its well at the stage output, after an idle or when EN rises again under load, and at ss_cold on the first edges from rest, where a falling plate takes the n+ drain of its rest device below ground. The input switches' n+ drains dip below their p-wells by up to 608 mV on each packet at ff_hot (``pwell_dip_mv``); that junction's current stays between the stage input and the plate.
@@ -103,7 +107,7 @@ The macro carries 200 pF of thick-oxide MOS capacitance between VDD and VSS, siz
 Area
 ----
 
-Only the pump core is drawn. Its layout (``make layout``) covers 171,250 um2 with the five slices, their isolation boxes, the six reservoir units and room for two more. In the sign-off run of 6f0bd1b it passes the kit's DRC, LVS against ``circuits/pump_core.spice`` and extraction, and the project's own LU.b, wide-line spacing and ``core_wells`` check. The isolation boxes and the n-well junctions, which Magic does not extract, are in ``circuits/core_wells.spice``, whose boxes and wells ``make rules`` holds equal to the GDS. The divider, comparator, ring oscillator and phase generators are not drawn.
+Only the pump core is drawn. Its layout (``make layout``) covers 171,250 um2 with the five slices, their isolation boxes, the six reservoir units and room for two more. In the sign-off run of 016684a it passes the kit's DRC, LVS against ``circuits/pump_core.spice`` and extraction, and the project's own LU.b, wide-line spacing and ``core_wells`` check. The isolation boxes and the n-well junctions, which Magic does not extract, are in ``circuits/core_wells.spice``, whose boxes and wells ``make rules`` holds equal to the GDS. The divider, comparator, ring oscillator and phase generators are not drawn.
 
 .. image:: plots/pump_core_layout.png
 
@@ -126,51 +130,105 @@ EN low for 0.8 us under 200 uA and high again at each corner with SEL high, from
 
 .. image:: plots/enable.png
 
-Mean VBOOT and efficiency against load current at tt, from ``make curves`` (extracted core, the regulate bench at 0, 50, 100, 150 and 200 uA; the runs under load on revision a56d9d9, whose loaded regulate deck 6f0bd1b keeps, and those with no load on 6f0bd1b):
+Mean VBOOT and efficiency against load current at tt, from ``make curves`` (extracted core, the regulate bench at 0, 50, 100, 150 and 200 uA; the runs under load on revision a56d9d9, whose loaded regulate deck 6f0bd1b and 016684a keep, and those with no load on 6f0bd1b). Each point is taken over whole burst cycles: under load from the first burst end after 0.3 us to the last, and with no load over the last whole cycle of a 28 us run.
 
 .. image:: plots/load_curve.png
 
 Real-number model
 -----------------
 
-``model/wlpump.sv`` is a real-number SystemVerilog model of the regulated pump. Verilator compiles it (``make model``) and ngspice runs it through the XSPICE d_cosim model, inside ``model/wlpump_model.spice``, the subcircuit ``wlpump_model``, whose ports are those of ``wlpump``. The model reads VBOOT as a 10-bit code of 3.2 mV and VDD as one of 2 mV, with EN and SEL as bits, and returns the current it delivers into VBOOT as a 10-bit code of 5 uA, the supply current as one of 10 uA, and RUN. The subcircuit carries the capacitance on VBOOT and the divider resistance as its own parameters, and the model reads its other parameters from the file named by ``WLPUMP_PARAMETERS``.
+``model/wlpump.sv`` is a real-number SystemVerilog model of the regulated pump. Verilator compiles it (``make model``) and ngspice runs it through the XSPICE d_cosim model inside the subcircuit ``wlpump_model`` (``model/wlpump_model.spice``), whose ports are those of ``wlpump``. The model exchanges codes with ngspice, and the load, the capacitance on VBOOT and the divider's resistance stay in ngspice as elements of the deck and the subcircuit:
+
+========================= ========= =====================================================================================
+Signal                    Direction Code
+========================= ========= =====================================================================================
+VBOOT                     in        10 bits, 3.2 mV a step, full scale 3.27 V
+VDD                       in        10 bits, 2 mV a step
+EN, SEL                   in        one bit each, against half of VDD
+RUN                       out       one bit, driven at VDD
+delivering                out       one bit, high while the pump delivers; the subcircuit multiplies the pump current by it
+pump current into VBOOT   out       10 bits, 5 uA a step
+supply current from VDD   out       10 bits, floating: 0.5 uA x mantissa (7 bits) x 2 to the exponent (3 bits), up to 8.1 mA
+========================= ========= =====================================================================================
+
+The supply code resolves the idle current of 8 to 16 uA within 0.25 uA. The model reads its parameters from the file named by ``WLPUMP_PARAMETERS`` and refuses a file with a missing, unknown, repeated or unparsable entry. The model bench refuses to run without the library or with one older than ``model/wlpump.sv``, and fails on ngspice's warning that d_cosim could not load it. The delivering bit guards against an output event that ngspice drops without a warning, which twice left a bit of the pump code set in 1 ms records (see the note on the model through d_cosim).
 
 ================== ==============================================================================================
 Part               Equation
 ================== ==============================================================================================
-divider            TAP = ratio(SEL) x VBOOT
-comparator         RUN rises delay_rise after TAP falls below trip_down, falls delay_fall after TAP rises above trip_up
-ring               the pump delivers from ring_start after RUN rises until freeze after RUN falls
-pump               2 x slices(SEL) packets per ring period, each holding (Voc(SEL) x VDD / supply_v - VBOOT) / R(SEL)
-supply             supply_idle, plus supply_running(SEL) + supply_gain(SEL) x pump current while the pump delivers
+divider            TAP = ratio(SEL) x VBOOT + two excesses; at each change of VBOOT the fast excess steps by (fast_ratio - slow_ratio) and the slow one by (slow_ratio - ratio) times the change, and they decay with fast_time and slow_time
+comparator         RUN rises delay_rise(SEL) after TAP falls below trip_down and falls delay_fall(SEL) after TAP rises above trip_up
+ring               the pump delivers from ring_start(SEL) after RUN rises until freeze(SEL) after RUN falls
+pump               2 x slices(SEL) packets per ring period, each holding I(VBOOT), linear through (low_v, low_a) and (high_v, high_a) and from there to zero at open_v, with VBOOT scaled by supply_v / VDD and I by VDD / supply_v
+supply             supply_idle, plus supply_running(SEL) + supply_gain(SEL) x I while the pump delivers
 ================== ==============================================================================================
 
-The model bench (``benches/model.py``) fits these parameters at each corner to the block benches, which it runs on the netlists that the sign-off passes it: the comparator bench for the trip points and delays, the phase bench for the ring frequency, start and freeze, a static deck for the divider and the capacitance on VBOOT, and the pump core, driven at the ring's frequency, at 3 % under and over its target for Voc and R. Voc and R are therefore a line through two points near the target, not the pump's open-circuit voltage: with SEL low at ss_cold the line gives 15.5 V and 34.6 kOhm. The bench then runs the model and a 1.3 us transistor-level regulate run at 200 uA in both ranges and compares the means of VBOOT over whole burst cycles. In the sign-off run of 6f0bd1b, whose core benches and transistor runs simulate the extracted core, the larger difference of the two ranges was 4.48 to 10.2 mV over the three corners (limit 30 mV).
+The model bench (``benches/model.py``) takes every parameter from benches that it runs at the corner on the netlists that the sign-off passes it, the extracted pump core among them:
 
-The parameters that the model bench fitted in that run:
+============================================ =================================================================================================
+Parameters                                   Bench
+============================================ =================================================================================================
+ring frequency                               phase bench
+divider ratio, resistance, capacitance       static deck: VBOOT held, then ramped by 0.1 V in 10 ns, divider alone and beside the frozen core
+fast and slow ratios and times               static deck: the tap's excess over the dc ratio 5 and 30 ns after the ramp and at 0.4 and 0.99 us
+low_v, low_a, high_v, high_a                 pump bench: ring, five phase generators and pump core with VBOOT forced; the second of two 20 ns bursts, 60 ns apart, at 0.97 and 1.03 of the target
+open_v                                       pump bench: the line through the running currents at 1.03 of the target and at 2.7 x VDD
+ring_start, freeze                           pump bench: the second burst at the target; the first packet's place and the charge after RUN falls, at the burst's current
+supply_running, supply_gain                  pump bench: the supply charge of the three bursts against their current, plus the comparator's extra current while RUN is high
+supply_idle                                  comparator bench's idle current, and the pump bench's supply before its burst at the target with SEL high
+trip_up, trip_down                           comparator bench, dc sweeps
+delay_rise, delay_fall                       comparator bench with its tap ramps at the slopes that the pump and a 200 uA load give at the corner
+============================================ =================================================================================================
+
+The parameters that the model bench fitted in the sign-off run that ``.ci/run`` made on a clean clone of 016684a, on the extracted pump core and the schematics of the other blocks:
 
 ========================================= ================= ================= =================
 Parameter                                 tt                ss_cold           ff_hot           
 ========================================= ================= ================= =================
 trip_up / trip_down at the tap (V)        0.80193 / 0.79743 0.80192 / 0.79722 0.80103 / 0.79862
-delay_rise / delay_fall (ns)              14.5 / 5.7        14 / 5.49         14.8 / 6.45      
+delay_rise, SEL low / high (ns)           11.6 / 12.5       11.2 / 11.9       12 / 13          
+delay_fall, SEL low / high (ns)           4.87 / 5.06       6.41 / 7.37       4.94 / 5.12      
 ring frequency (MHz)                      152.5             147.1             137.1            
-ring_start / freeze (ns)                  4.1 / 0.72        1.92 / 0.95       2.98 / 0.6       
+ring_start, SEL low / high (ns)           1.85 / 2.16       1.41 / 1.75       1.24 / 1.52      
+freeze, SEL low / high (ns)               3.32 / 2.26       3.33 / 3.53       2.03 / 1.69      
 divider ratio, SEL low / high             0.36351 / 0.29624 0.36345 / 0.29620 0.36353 / 0.29630
+fast ratio, SEL low / high                0.4260 / 0.3395   0.4276 / 0.3405   0.4227 / 0.3374  
+fast time, SEL low / high (ns)            49.1 / 56         61.1 / 73         33.5 / 35.5      
+slow ratio, SEL low / high                0.3864 / 0.3117   0.3814 / 0.3083   0.3912 / 0.3150  
+slow time, SEL low / high (us)            1.23 / 1.48       1.36 / 1.65       0.85 / 0.985     
 divider resistance, SEL low / high (MOhm) 3.77 / 3.41       5.47 / 4.95       2.25 / 2.04      
 capacitance on VBOOT, SEL low / high (pF) 51.2 / 54.3       46 / 47.2         57.2 / 64.6      
-Voc, SEL low / high (V)                   8.64 / 3.82       15.5 / 3.26       6.16 / 4.23      
-R, SEL low / high (kOhm)                  7.07 / 1.23       34.6 / 1.57       2.71 / 1.04      
-supply_idle (uA)                          8.08              7.13              14.8             
-supply_running, SEL low / high (mA)       0.805 / 1.06      0.382 / 0.783     0.925 / 1.23     
-supply_gain, SEL low / high               2.69 / 2.63       3.28 / 2.62       2.71 / 2.65      
+pump, SEL low: low_v, low_a (V, mA)       2.134, 1.146      2.134, 0.478      2.134, 1.798     
+pump, SEL low: high_v, high_a (V, mA)     2.266, 1.100      2.266, 0.466      2.266, 1.704     
+pump, SEL high: low_v, low_a (V, mA)      2.619, 1.200      2.619, 0.482      2.619, 1.787     
+pump, SEL high: high_v, high_a (V, mA)    2.781, 1.036      2.781, 0.358      2.781, 1.623     
+open_v, SEL low / high (V)                3.513 / 3.428     3.292 / 3.104     3.771 / 3.733    
+supply_idle (uA)                          9.12              8.23              15.8             
+supply_running, SEL low / high (mA)       0.805 / 1.4       0.456 / 1.07      0.623 / 1.73     
+supply_gain, SEL low / high               2.98 / 2.74       3.49 / 2.61       3.11 / 2.64      
 ========================================= ================= ================= =================
 
-The model holds steps of at most 0.1 ns, because d_cosim delivers an output that falls inside a longer step up to a step late, and one instance per run. It leaves out the precharge devices, the peaks of supply current at each clock edge and the change of the divider's resistance with SEL, and it reads VBOOT above 3.27 V as full scale.
+The bench then runs the model and the transistors (``benches/model_step.sp`` and ``benches/model_step_transistors.sp``) in both ranges: VBOOT starts 1 % over its target with 10 uA of load, EN rises at 20 ns, the load steps to 200 uA in 10 ns at 200 ns and holds for 1.3 us. The droop is taken from the mean over the 50 ns before the step, and the mean, ripple, RUN duty and mean supply current over the whole burst cycles from the first fall of RUN 0.3 us after the step to the last. In the same run:
 
-Long load profiles of the model (``make records``) are recorded in ``doc/records.rst``: a refresh cycle of word-line bursts over 1 ms, load steps between 10 and 200 uA at 1 MHz, and a supply ramp from 1.08 to 1.32 V and back over 1 ms.
+=========================== ================================ ================================ ================================
+Figure, model / transistors tt                               ss_cold                          ff_hot                          
+=========================== ================================ ================================ ================================
+mean VBOOT (V)              2.2177 / 2.2093, 2.7140 / 2.7067 2.2020 / 2.1987, 2.6977 / 2.6971 2.2291 / 2.2156, 2.7242 / 2.7099
+ripple (mV)                 77.9 / 65.5, 74.4 / 63.2         45.4 / 43.9, 47.1 / 42.6         92.4 / 85.5, 86.1 / 83.8        
+droop after the step (mV)   31 / 36.5, 38.1 / 41.5           30.2 / 36.1, 40.6 / 40.5         26.8 / 60, 33.8 / 57.7          
+RUN duty (%)                16 / 16.8, 18.2 / 18.4           39.3 / 41.4, 45.5 / 46.9         10.7 / 10.7, 11.9 / 14.1        
+mean supply current (uA)    752 / 737, 815 / 796             904 / 904, 1049 / 1042           714 / 708, 758 / 753            
+=========================== ================================ ================================ ================================
+
+The rows model_agreement (30 mV on the mean), model_ripple and model_droop (15 mV), model_duty (5 points) and model_supply (10 %) hold the worse range at each corner; their figures are in the results table of the README. The droop row is missed at ff_hot, where the comparator's enable leaves the tap 6.4 mV over its dc level at the transistors' step, so that they trip 21.6 mV lower (see the note on model agreement and the pending list). A copy of the tt parameters with the pump's resistance halved, or with the delay on a falling tap doubled, moves the model's duty and ripple, or its droop, by more than these rows allow (``tests/test_model_sensitivity.py``).
+
+The model takes steps of at most 0.1 ns, because d_cosim delivers an output that falls inside a longer step up to a step late, and one instance per run. It leaves out the packets' own ripple within a burst, the peaks of supply current at each clock edge, the comparator's kick on the tap when EN rises and the change of the divider's resistance with SEL.
+
+Long load profiles of the model (``make records``) are recorded in ``doc/records.rst`` at the three corners in both ranges: a refresh cycle of word-line bursts over 1 ms, load steps between 10 and 200 uA at 1 MHz over 100 us, and a supply ramp from 1.08 to 1.32 V and back over 1 ms. The record document gives the model's agreement beside them.
 
 .. image:: plots/record_refresh.png
+
+.. image:: plots/record_steps.png
 
 Open items
 ----------
@@ -181,5 +239,6 @@ These rows are unmet or not judged as the specification asks, and stand in ``sig
 - rating_regulate: 101.9 % at ff_hot with SEL high on the first burst after an idle, across a plate-rest device.
 - plate_rest: while disabled the plates rest on the p-well junction of their input switches.
 - ripple_stretch: 87.5 mV at ff_hot, 200 uA and SEL high against 50 mV.
-- The plan's 5 CPU minutes per whole-circuit run, which the function, enable and some 200 uA regulate runs exceed (up to 9.6 minutes).
+- The plan's 5 CPU minutes per whole-circuit run, which the function, enable, some 200 uA regulate runs and the model bench's step runs exceed (up to 9.8 minutes).
 - The comparator's rising-ramp delay (5.5 to 6.5 ns against the plan's 4 ns), and its falling-ramp delay at three crossings of the corners (17.0 to 19.9 ns against 15 ns).
+- model_droop: 33.2 mV at ff_hot, where the comparator's enable leaves the tap high at the step of the transistor-level deck.

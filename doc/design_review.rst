@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the pump was reviewed twice by reading and hand calculation, before any circuit existed; the first cut was reviewed once from its netlists, run logs and waveforms, its repairs once more by hand calculation, the closed corners and the drawn core from a whole sign-off run and extra whole-circuit runs, and the plan revised for them once more by hand calculation. The tables keep each finding with its failing case, its severity, the fix that the design carries and the run that covers it. Whole-circuit figures come from ``signoff run signoff/pump.toml`` in the sign-off run of the stated revision: up to 0d99801 on the schematic of the pump core with wire loads typed in from an earlier extraction, and from a56d9d9 on Magic's extraction of the drawn core with ``core_wells`` beside it. Block-bench figures come from ``signoff sim signoff/pump.toml BENCH --corner CORNER`` (``make BENCH CORNER=...``) on the schematic. Figures of the first cut name its revision.
+The plan of the pump was reviewed twice by reading and hand calculation, before any circuit existed; the first cut was reviewed once from its netlists, run logs and waveforms, its repairs once more by hand calculation, the closed corners and the drawn core from a whole sign-off run and extra whole-circuit runs, and the plan revised for them once more by hand calculation, which also covered the model's agreement. The tables keep each finding with its failing case, its severity, the fix that the design carries and the run that covers it. Whole-circuit figures come from ``signoff run signoff/pump.toml`` in the sign-off run of the stated revision: up to 0d99801 on the schematic of the pump core with wire loads typed in from an earlier extraction, and from a56d9d9 on Magic's extraction of the drawn core with ``core_wells`` beside it. Block-bench figures come from ``signoff sim signoff/pump.toml BENCH --corner CORNER`` (``make BENCH CORNER=...``) on the schematic. Figures of the first cut name its revision.
 
 First review
 ------------
@@ -228,6 +228,12 @@ Review of the corners and the drawn core
      - pump_core holds only what Magic extracts, with V1 and its ten n-wells as ports labelled in the layout; the schematic-only cell core_wells carries the ten boxes and the eleven n-well junctions; ``make rules`` holds both to the GDS; ``layout/fingers.py`` joins the fingers of Magic's extraction (see the note on the extracted pump core); pump_core has its layout key in the whole-pump configuration.
      - ``signoff run signoff/pump_core.toml`` (DRC, LVS, extraction, rows core_output, core_margin_high and core_margin_low); ``make rules``; every whole-circuit bench
      - Sign-off run of 6f0bd1b: pump_core passes DRC, LVS and extraction (SIGNOFF PASS), and core_output, core_margin_high and core_margin_low are met on the extraction, least 7.18 % at ss_cold with SEL high and 28.4 % with SEL low; every whole-circuit bench simulates the joined extraction.
+   * - DR-20
+     - The model agreed with the transistors on the mean because any model would: the mean is set by the trip points, and a copy with half the pump's resistance still agreed within 13 mV while its ripple was 98 mV against 63 mV. Its RUN duty at tt was 27 % against 17 % on transistors, its ring start (4.1 ns) and freeze (0.72 ns) were the phase generators' edges alone, its pump line came from ideal phases and met zero at 8.6 V with SEL low, and its supply code stepped by 10 uA against an idle current of 7 to 15 uA.
+     - major
+     - Every parameter comes from benches at the corner: the pump bench drives the core from the ring and phase generators and gives the burst currents at the band's edges, the open-circuit voltage and the start and stop of a burst; the static deck gives the divider's fast and slow ratios; the comparator bench runs its ramps at the loop's slopes; the supply code is floating. The model bench runs the model and the transistors through a 10 to 200 uA step in both ranges and compares mean, ripple, droop, RUN duty and supply current, and refuses a missing or stale library by name (see the note on model agreement).
+     - model bench; rows model_agreement, model_ripple, model_droop, model_duty and model_supply; ``tests/test_model_bench.py`` and ``tests/test_model_sensitivity.py``
+     - Sign-off run of 016684a, model against the extracted core, worse range at tt, ss_cold and ff_hot: mean 8.41, 3.31 and 14.3 mV; ripple 12.4, 4.47 and 6.84 mV; RUN duty 0.77, 2.19 and 2.18 points; supply current 2.39, 0.75 and 0.85 %; droop 5.48 and 5.92 mV at tt and ss_cold, and 33.2 mV at ff_hot, which stands in the pending list. Open-circuit voltages 3.10 to 3.77 V, each under three times the corner's supply.
    * - DR-21
      - The 200 uA window cut bursts at both ends and the no-load window was the first cycle after start-up.
      - minor
@@ -278,3 +284,9 @@ Review of the revised plan
      - The mode change is a bench of its own, enable, with its own windows; the function bench is unchanged.
      - enable bench
      - Sign-off run of 6f0bd1b: the function bench keeps its windows (start-up 0.15 to 0.67 us, droop 26.7 to 39.9 mV), and the enable bench's own give 0.083 to 0.59 us back to the band.
+   * - R-10
+     - RUN duty and supply current cannot see a wrong comparator delay: over whole burst cycles the duty is the load current over the pump's, and the ripple mixes the rising delay (about 10 mV/ns at ff_hot) with the falling one (about 1.3 mV/ns).
+     - major
+     - The model bench also compares the droop after the 10 to 200 uA step, which the delay on a falling tap and the ring's restart set, and the row model_droop holds it; the comparator bench gives that delay at the loop's falling slope.
+     - row model_droop; ``tests/test_model_sensitivity.py``
+     - A copy of the tt parameters with the delay on a falling tap doubled moves the model's droop by 16.2 mV with SEL high, over the row's 15 mV, and one with the pump's resistance halved moves its ripple by 49 mV and its duty by 8.9 points (``tests/test_model_sensitivity.py``). Sign-off run of 016684a: model_droop 5.48 and 5.92 mV at tt and ss_cold and 33.2 mV at ff_hot (see DR-20).
