@@ -12,6 +12,6 @@ Runs of the model bench and of the transistor-level step deck at tt, made while 
 
 The first step deck also started VBOOT 1 % under its target, so the droop after the step held the overshoot of a start-up burst from the operating point, which the model and the transistors reach differently (29 mV apart with SEL low at tt). Both step decks now start VBOOT 1 % over the target, so that the pump first runs after the step and both decks reach the step at the same level.
 
-At ff_hot the droop still differs. EN rises 180 ns before the step in the transistor-level step deck, and the comparator's enable leaves the divider tap 6.4 mV over its dc level at the step (with SEL high; 12.9 mV against 6.1 mV of the dc ratio 150 ns after EN), decaying over microseconds through the divider string. The transistors then trip when VBOOT is 21.6 mV lower than the model does, and the droops differ by 33.2 mV (model bench run at ff_hot on the extracted core before the sign-off run). The same enable edge gives RUN two pulses of 0.4 and 1.1 ns about 9 ns after EN at ff_hot, which lift VBOOT by 14 to 17 mV. A deck with EN high from the operating point finds no initial point ("timestep too small" on slice 0's stage-1 isolation box), and a later step would need microseconds of simulated time. The row model_droop stands in the pending list with these three attempts: the step after a start-up burst, VBOOT started 1 % over the target (kept), and EN high from the operating point.
+At ff_hot the droop still differs. EN rises 180 ns before the step in the transistor-level step deck, and the comparator's enable leaves the divider tap 6.4 mV over its dc level at the step (with SEL high; 12.9 mV over the reference against 6.1 mV for the dc ratio 130 ns after EN), decaying over microseconds through the divider string. The transistors then trip when VBOOT is 21.6 mV lower than the model does, and the droops differ by 33.2 mV (model bench run at ff_hot on the extracted core before the sign-off run). The same enable edge gives RUN two pulses of 0.4 and 1.1 ns about 9 ns after EN at ff_hot, which lift VBOOT by 14 to 17 mV. A deck with EN high from the operating point finds no initial point ("timestep too small" on slice 0's stage-1 isolation box), and a later step would need microseconds of simulated time. The row model_droop stands in the pending list with these three attempts: the step after a start-up burst, VBOOT started 1 % over the target (kept), and EN high from the operating point.
 
 Fix: the pump bench drives the pump core from the ring and phase generators and takes the burst current at the band's edges, the open-circuit voltage from two running levels, and the start and stop of a burst at the target; the static deck gives the divider's fast and slow ratios and times; the comparator bench runs its ramps at the slopes that the pump and the 200 uA load give; the supply code is floating, 0.5 uA at its finest. The model bench compares mean, ripple, droop, RUN duty and supply current through the step in both ranges, and the project rows model_ripple, model_droop, model_duty and model_supply hold them.
