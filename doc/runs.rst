@@ -49,7 +49,7 @@ Each run is a single-threaded ngspice. The table gives the analysis time that ng
      - 0.6 s, 15,361 / 0.6 s, 16,281
      - 0.6 s, 16,336 / 0.6 s, 16,253
 
-The time points are the same in every run of the same deck, but the analysis times vary with the machine's load: in a run of the model bench alone at tt (``signoff sim signoff/pump.toml model --corner tt``) the pump bench took 2.4 and 2.8 minutes and the transistor-level step deck 2.4 and 2.6 minutes. In the sign-off run of 0c8c3d8, whose decks and circuits are those of 6f0bd1b, each whole-circuit run took 0.65 to 1.11 times its time in the run of 6f0bd1b, with the same time points. The whole sign-off run of ``signoff/pump.toml`` took 18.6 minutes on 8 cores, that of ``signoff/pump_core.toml`` 0.9 minutes, and the whole of ``.ci/run`` 25.5 minutes. Runs over the plan's 5 CPU minutes stand in the pending item whole_circuit_cpu_time.
+The time points are the same in every run of the same deck, but the analysis times vary with the machine's load: in a run of the model bench alone at tt (``signoff sim signoff/pump.toml model --corner tt``) the pump bench took 2.4 and 2.8 minutes and the transistor-level step deck 2.4 and 2.6 minutes. In the sign-off run of 0c8c3d8, whose decks and circuits are those of 6f0bd1b, each whole-circuit run took 0.65 to 1.11 times its time in the run of 6f0bd1b, with the same time points. The whole sign-off run of ``signoff/pump.toml`` took 18.6 minutes on 8 cores, that of ``signoff/pump_core.toml`` 0.9 minutes, and the whole of ``.ci/run`` 25.5 minutes. The sign-off run that ``.ci/run`` made on a clean clone of d416185, whose model also sends its delivering bit and gates the pump current with it, gave every figure of the run of 016684a and the same fitted parameters, except five differences of the model from the transistors, which moved by 0.1 mV at most: model_agreement 14.18 mV at ff_hot (14.29), model_ripple 4.48 mV at ss_cold (4.47), model_duty 2.18 points at ff_hot (2.18), and model_supply 2.39 and 0.73 % at tt and ss_cold (2.39 and 0.75). It took 19.2 minutes for ``signoff/pump.toml``, 1.2 minutes for ``signoff/pump_core.toml`` and 26.0 minutes in all. Runs over the plan's 5 CPU minutes stand in the pending item whole_circuit_cpu_time.
 
 Block benches
 -------------
