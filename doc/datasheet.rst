@@ -52,7 +52,7 @@ corners                             tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the sign-off run ``signoff run signoff/pump.toml`` that ``.ci/run`` made on a clean clone of revision 016684a; every figure that is not the model's equals that of the sign-off run of 6f0bd1b. The whole-circuit figures simulate Magic's extraction of the drawn pump core, with ``core_wells`` and the other blocks as schematics; the offset, tap and comparator figures come from the schematics of the divider and comparator, and the model agreement rows compare the real-number model with the extracted core. Minimum and maximum are taken over the three corners and, where the row names no range, both ranges and loads; typical is tt. Figures that miss their limit stand in ``signoff/pending`` (see Open items).
+Every figure in this table comes from the sign-off run ``signoff run signoff/pump.toml`` that ``.ci/run`` made on a clean clone of revision d2aa34c; every figure that is not the model's equals that of the sign-off run of 6f0bd1b. The whole-circuit figures simulate Magic's extraction of the drawn pump core, with ``core_wells`` and the other blocks as schematics; the offset, tap and comparator figures come from the schematics of the divider and comparator, and the model agreement rows compare the real-number model with the extracted core. Minimum and maximum are taken over the three corners and, where the row names no range, both ranges and loads; typical is tt. Figures that miss their limit stand in ``signoff/pending`` (see Open items).
 
 ==================================================== ============== ====== ===== ===== =======================
 Row and conditions                                   Limit          Min    Typ   Max   Where min and max are
@@ -79,11 +79,11 @@ device voltage over its kit rating (%)               at most 100    75.4        
 forward bias of a junction into the substrate (mV)   at most 300    101          551   ss_cold, ff_hot (unmet)
 divider tap error on start-up ramps (%)              at least -0.25 -0.094 0.056 0.305 ff_hot
 comparator idle current (uA)                         at most 8      5.07   6.10  7.81  ss_cold, ff_hot
-model agreement, mean VBOOT at 200 uA (mV)           at most 30     3.31   8.41  14.3  ss_cold, ff_hot
-model agreement, ripple at 200 uA (mV)               at most 15     4.47   12.4  12.4  ss_cold, tt
+model agreement, mean VBOOT at 200 uA (mV)           at most 30     3.31   8.41  14.2  ss_cold, ff_hot
+model agreement, ripple at 200 uA (mV)               at most 15     4.48   12.4  12.4  ss_cold, tt
 model agreement, droop after the step (mV)           at most 15     5.48   5.48  33.2  tt, ff_hot (unmet)
 model agreement, RUN duty at 200 uA (points)         at most 5      0.771  0.771 2.19  tt, ss_cold
-model agreement, supply current at 200 uA (%)        at most 10     0.751  2.39  2.39  ss_cold, tt
+model agreement, supply current at 200 uA (%)        at most 10     0.733  2.39  2.39  ss_cold, tt
 ==================================================== ============== ====== ===== ===== =======================
 
 The device voltage and the junction rows are judged on every whole-circuit bench: the function bench from rest, the regulate benches from their settling time on, and the enable bench from EN's fall on. The pump starts, regulates and recovers from the load step (the row function) at tt in both ranges and at ff_hot with SEL high; at ss_cold and at ff_hot with SEL low only its junction figure misses. Forward bias beyond 300 mV comes where a stage restarts with its well at the stage output, after an idle or when EN rises again under load, and at ss_cold on the first edges from rest, where a falling plate takes the n+ drain of its rest device below ground. The input switches' n+ drains dip below their p-wells by up to 608 mV on each packet at ff_hot (``pwell_dip_mv``); that junction's current stays between the stage input and the plate.
@@ -107,7 +107,7 @@ The macro carries 200 pF of thick-oxide MOS capacitance between VDD and VSS, siz
 Area
 ----
 
-Only the pump core is drawn. Its layout (``make layout``) covers 171,250 um2 with the five slices, their isolation boxes, the six reservoir units and room for two more. In the sign-off run of 016684a it passes the kit's DRC, LVS against ``circuits/pump_core.spice`` and extraction, and the project's own LU.b, wide-line spacing and ``core_wells`` check. The isolation boxes and the n-well junctions, which Magic does not extract, are in ``circuits/core_wells.spice``, whose boxes and wells ``make rules`` holds equal to the GDS. The divider, comparator, ring oscillator and phase generators are not drawn.
+Only the pump core is drawn. Its layout (``make layout``) covers 171,250 um2 with the five slices, their isolation boxes, the six reservoir units and room for two more. In the sign-off run of d2aa34c it passes the kit's DRC, LVS against ``circuits/pump_core.spice`` and extraction, and the project's own LU.b, wide-line spacing and ``core_wells`` check. The isolation boxes and the n-well junctions, which Magic does not extract, are in ``circuits/core_wells.spice``, whose boxes and wells ``make rules`` holds equal to the GDS. The divider, comparator, ring oscillator and phase generators are not drawn.
 
 .. image:: plots/pump_core_layout.png
 
@@ -130,7 +130,7 @@ EN low for 0.8 us under 200 uA and high again at each corner with SEL high, from
 
 .. image:: plots/enable.png
 
-Mean VBOOT and efficiency against load current at tt, from ``make curves`` (extracted core, the regulate bench at 0, 50, 100, 150 and 200 uA; the runs under load on revision a56d9d9, whose loaded regulate deck 6f0bd1b and 016684a keep, and those with no load on 6f0bd1b). Each point is taken over whole burst cycles: under load from the first burst end after 0.3 us to the last, and with no load over the last whole cycle of a 28 us run.
+Mean VBOOT and efficiency against load current at tt, from ``make curves`` (extracted core, the regulate bench at 0, 50, 100, 150 and 200 uA; the runs under load on revision a56d9d9, whose loaded regulate deck 6f0bd1b and d2aa34c keep, and those with no load on 6f0bd1b). Each point is taken over whole burst cycles: under load from the first burst end after 0.3 us to the last, and with no load over the last whole cycle of a 28 us run.
 
 .. image:: plots/load_curve.png
 
@@ -180,7 +180,7 @@ trip_up, trip_down                           comparator bench, dc sweeps
 delay_rise, delay_fall                       comparator bench with its tap ramps at the slopes that the pump and a 200 uA load give at the corner
 ============================================ =================================================================================================
 
-The parameters that the model bench fitted in the sign-off run that ``.ci/run`` made on a clean clone of 016684a, on the extracted pump core and the schematics of the other blocks:
+The parameters that the model bench fitted in the sign-off run that ``.ci/run`` made on a clean clone of d2aa34c, on the extracted pump core and the schematics of the other blocks:
 
 ========================================= ================= ================= =================
 Parameter                                 tt                ss_cold           ff_hot           
@@ -213,7 +213,7 @@ The bench then runs the model and the transistors (``benches/model_step.sp`` and
 =========================== ================================ ================================ ================================
 Figure, model / transistors tt                               ss_cold                          ff_hot                          
 =========================== ================================ ================================ ================================
-mean VBOOT (V)              2.2177 / 2.2093, 2.7140 / 2.7067 2.2020 / 2.1987, 2.6977 / 2.6971 2.2291 / 2.2156, 2.7242 / 2.7099
+mean VBOOT (V)              2.2177 / 2.2093, 2.7140 / 2.7067 2.2020 / 2.1987, 2.6978 / 2.6971 2.2291 / 2.2156, 2.7241 / 2.7099
 ripple (mV)                 77.9 / 65.5, 74.4 / 63.2         45.4 / 43.9, 47.1 / 42.6         92.4 / 85.5, 86.1 / 83.8        
 droop after the step (mV)   31 / 36.5, 38.1 / 41.5           30.2 / 36.1, 40.6 / 40.5         26.8 / 60, 33.8 / 57.7          
 RUN duty (%)                16 / 16.8, 18.2 / 18.4           39.3 / 41.4, 45.5 / 46.9         10.7 / 10.7, 11.9 / 14.1        
@@ -239,6 +239,6 @@ These rows are unmet or not judged as the specification asks, and stand in ``sig
 - rating_regulate: 101.9 % at ff_hot with SEL high on the first burst after an idle, across a plate-rest device.
 - plate_rest: while disabled the plates rest on the p-well junction of their input switches.
 - ripple_stretch: 87.5 mV at ff_hot, 200 uA and SEL high against 50 mV.
-- The plan's 5 CPU minutes per whole-circuit run, which the function, enable, some 200 uA regulate runs and the model bench's step runs exceed (up to 9.8 minutes).
+- The plan's 5 CPU minutes per whole-circuit run, which the function, enable, some 200 uA regulate runs and the model bench's step runs exceed (up to 9.7 minutes in the sign-off run of d2aa34c).
 - The comparator's rising-ramp delay (5.5 to 6.5 ns against the plan's 4 ns), and its falling-ramp delay at three crossings of the corners (17.0 to 19.9 ns against 15 ns).
 - model_droop: 33.2 mV at ff_hot, where the comparator's enable leaves the tap high at the step of the transistor-level deck.

@@ -233,7 +233,7 @@ Review of the corners and the drawn core
      - major
      - Every parameter comes from benches at the corner: the pump bench drives the core from the ring and phase generators and gives the burst currents at the band's edges, the open-circuit voltage and the start and stop of a burst; the static deck gives the divider's fast and slow ratios; the comparator bench runs its ramps at the loop's slopes; the supply code is floating. The model bench runs the model and the transistors through a 10 to 200 uA step in both ranges and compares mean, ripple, droop, RUN duty and supply current, and refuses a missing or stale library by name (see the note on model agreement).
      - model bench; rows model_agreement, model_ripple, model_droop, model_duty and model_supply; ``tests/test_model_bench.py`` and ``tests/test_model_sensitivity.py``
-     - Sign-off run of 016684a, model against the extracted core, worse range at tt, ss_cold and ff_hot: mean 8.41, 3.31 and 14.3 mV; ripple 12.4, 4.47 and 6.84 mV; RUN duty 0.77, 2.19 and 2.18 points; supply current 2.39, 0.75 and 0.85 %; droop 5.48 and 5.92 mV at tt and ss_cold, and 33.2 mV at ff_hot, which stands in the pending list. Open-circuit voltages 3.10 to 3.77 V, each under three times the corner's supply.
+     - Sign-off run of d2aa34c, model against the extracted core, worse range at tt, ss_cold and ff_hot: mean 8.41, 3.31 and 14.2 mV; ripple 12.4, 4.48 and 6.84 mV; RUN duty 0.77, 2.19 and 2.18 points; supply current 2.39, 0.73 and 0.85 %; droop 5.48 and 5.92 mV at tt and ss_cold, and 33.2 mV at ff_hot, which stands in the pending list. Open-circuit voltages 3.10 to 3.77 V, each under three times the corner's supply.
    * - DR-21
      - The 200 uA window cut bursts at both ends and the no-load window was the first cycle after start-up.
      - minor
@@ -289,4 +289,4 @@ Review of the revised plan
      - major
      - The model bench also compares the droop after the 10 to 200 uA step, which the delay on a falling tap and the ring's restart set, and the row model_droop holds it; the comparator bench gives that delay at the loop's falling slope.
      - row model_droop; ``tests/test_model_sensitivity.py``
-     - A copy of the tt parameters with the delay on a falling tap doubled moves the model's droop by 16.2 mV with SEL high, over the row's 15 mV, and one with the pump's resistance halved moves its ripple by 49 mV and its duty by 8.9 points (``tests/test_model_sensitivity.py``). Sign-off run of 016684a: model_droop 5.48 and 5.92 mV at tt and ss_cold and 33.2 mV at ff_hot (see DR-20).
+     - A copy of the tt parameters with the delay on a falling tap doubled moves the model's droop by 16.2 mV with SEL high, over the row's 15 mV, and one with the pump's resistance halved moves its ripple by 49 mV and its duty by 8.9 points (``tests/test_model_sensitivity.py``). Sign-off run of d2aa34c: model_droop 5.48 and 5.92 mV at tt and ss_cold and 33.2 mV at ff_hot (see DR-20).

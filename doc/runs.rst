@@ -4,14 +4,14 @@ Runs and their cost
 Sign-off runs
 -------------
 
-The README, the datasheet and the pending list quote the sign-off run that ``.ci/run`` made on a clean clone of 016684a, with eight runs sharing eight cores. Every figure of that run that is not the model's, and every time-point count of its whole-circuit decks, equals that of the run of 6f0bd1b, which earlier documents quote; the model bench changed between the two. Its whole-circuit benches simulate Magic's extraction of the drawn pump core, with the fingers of each transistor joined by ``layout/fingers.py``, and the schematics of ``core_wells`` and the other blocks. The sign-off runs of 62ee061, 21c0a5e, 5178682 and 71f78d0, which the design review quotes for earlier revisions, simulated the schematic of the pump core with wire loads typed in from an earlier extraction; the README of 0d99801 gives their figures.
+The README, the datasheet and the pending list quote the sign-off run that ``.ci/run`` made on a clean clone of d2aa34c, with eight runs sharing eight cores. Every figure of that run that is not the model's, and every time-point count of its whole-circuit decks, equals that of the run of 6f0bd1b, which earlier documents quote; the model bench changed between the two. Its whole-circuit benches simulate Magic's extraction of the drawn pump core, with the fingers of each transistor joined by ``layout/fingers.py``, and the schematics of ``core_wells`` and the other blocks. The sign-off runs of 62ee061, 21c0a5e, 5178682 and 71f78d0, which the design review quotes for earlier revisions, simulated the schematic of the pump core with wire loads typed in from an earlier extraction; the README of 0d99801 gives their figures.
 
 Every whole-circuit run ran through in its first attempt. The function, 200 uA regulate, enable and model-bench step decks take steps of at most 0.1 ns, and the no-load regulate deck carries a time-step guard that holds the step to 0.1 ns across bursts and decisions and lets it grow to 10 ns between them. All run through ``benches/rerun.py`` or its attempts, which rerun a deck that ngspice stops with a shorter busy step (see the note on the whole-circuit time step).
 
 Cost of a run
 -------------
 
-Each run is a single-threaded ngspice. The table gives the analysis time that ngspice reported, summed over the attempts, and the accepted time points of the attempt that ran through, in the sign-off run of 016684a.
+Each run is a single-threaded ngspice. The table gives the analysis time that ngspice reported, summed over the attempts, and the accepted time points of the attempt that ran through, in the sign-off run of d2aa34c.
 
 .. list-table::
    :header-rows: 1
@@ -21,35 +21,39 @@ Each run is a single-threaded ngspice. The table gives the analysis time that ng
      - ss_cold, SEL low / high
      - ff_hot, SEL low / high
    * - function, 2.5 us
-     - 4.4 min, 31,519 / 4.8 min, 33,848
-     - 6.3 min, 36,009 / 6.8 min, 39,337
-     - 3.3 min, 28,859 / 3.8 min, 30,456
+     - 4.5 min, 31,519 / 5.1 min, 33,848
+     - 6.5 min, 36,009 / 7.6 min, 39,337
+     - 3.6 min, 28,859 / 4.0 min, 30,456
    * - regulate at 200 uA, 1.3 us
-     - 2.2 min, 16,066 / 2.5 min, 17,231
-     - 3.1 min, 18,530 / 3.7 min, 20,563
-     - 1.6 min, 14,935 / 1.8 min, 15,693
+     - 2.3 min, 16,066 / 2.5 min, 17,231
+     - 3.4 min, 18,530 / 4.1 min, 20,563
+     - 1.8 min, 14,935 / 2.2 min, 15,693
    * - regulate with no load, 28 us, with the time-step guard
-     - 1.4 min, 11,804 / 1.5 min, 11,942
-     - 2.0 min, 15,019 / 2.1 min, 16,396
-     - 1.7 min, 13,833 / 2.1 min, 17,454
+     - 1.8 min, 11,804 / 1.7 min, 11,942
+     - 2.2 min, 15,019 / 2.3 min, 16,396
+     - 1.8 min, 13,833 / 2.4 min, 17,454
    * - enable at 200 uA, 2.0 us
-     - 7.8 min, 25,144 / 8.0 min, 26,322
-     - 9.8 min, 28,921 / 9.6 min, 30,161
-     - 7.1 min, 23,202 / 2.9 min, 23,998
+     - 7.7 min, 25,144 / 8.1 min, 26,322
+     - 9.4 min, 28,921 / 9.7 min, 30,161
+     - 6.8 min, 23,202 / 3.1 min, 23,998
    * - model bench, transistor-level step deck, 1.5 us
-     - 6.0 min, 17,943 / 6.7 min, 18,963
-     - 7.6 min, 20,278 / 8.5 min, 22,274
-     - 5.0 min, 16,855 / 5.1 min, 17,510
+     - 6.2 min, 17,943 / 6.6 min, 18,963
+     - 7.7 min, 20,278 / 8.6 min, 22,274
+     - 5.1 min, 16,855 / 5.7 min, 17,510
    * - model bench, pump bench (ring, phase generators and core), 0.97 us
-     - 6.1 min, 17,664 / 6.5 min, 19,736
-     - 5.5 min, 15,145 / 5.9 min, 16,462
-     - 6.1 min, 17,608 / 6.4 min, 19,530
+     - 5.7 min, 17,664 / 6.3 min, 19,736
+     - 5.0 min, 15,145 / 5.3 min, 16,462
+     - 5.6 min, 17,608 / 6.1 min, 19,530
+   * - model bench, static deck (divider and frozen core), 1 us
+     - 1.3 min, 10,014 / 1.1 min, 10,014
+     - 1.2 min, 10,014 / 1.2 min, 10,014
+     - 1.2 min, 10,014 / 1.1 min, 10,014
    * - model bench, the model's step deck, 1.5 us
-     - 0.6 s, 15,940 / 0.6 s, 17,083
-     - 0.6 s, 15,361 / 0.6 s, 16,281
-     - 0.6 s, 16,336 / 0.6 s, 16,253
+     - 0.6 s, 15,940 / 0.6 s, 17,085
+     - 1.2 s, 15,361 / 1.2 s, 16,302
+     - 0.6 s, 16,346 / 0.6 s, 16,228
 
-The time points are the same in every run of the same deck, but the analysis times vary with the machine's load: in a run of the model bench alone at tt (``signoff sim signoff/pump.toml model --corner tt``) the pump bench took 2.4 and 2.8 minutes and the transistor-level step deck 2.4 and 2.6 minutes. In the sign-off run of 0c8c3d8, whose decks and circuits are those of 6f0bd1b, each whole-circuit run took 0.65 to 1.11 times its time in the run of 6f0bd1b, with the same time points. The whole sign-off run of ``signoff/pump.toml`` took 18.6 minutes on 8 cores, that of ``signoff/pump_core.toml`` 0.9 minutes, and the whole of ``.ci/run`` 25.5 minutes. The sign-off run that ``.ci/run`` made on a clean clone of d416185, whose model also sends its delivering bit and gates the pump current with it, gave every figure of the run of 016684a and the same fitted parameters, except five differences of the model from the transistors, which moved by 0.1 mV at most: model_agreement 14.18 mV at ff_hot (14.29), model_ripple 4.48 mV at ss_cold (4.47), model_duty 2.18 points at ff_hot (2.18), and model_supply 2.39 and 0.73 % at tt and ss_cold (2.39 and 0.75). It took 19.2 minutes for ``signoff/pump.toml``, 1.2 minutes for ``signoff/pump_core.toml`` and 26.0 minutes in all. Runs over the plan's 5 CPU minutes stand in the pending item whole_circuit_cpu_time.
+The time points are the same in every run of the same deck, but the analysis times vary with the machine's load: in a run of the model bench alone at tt (``signoff sim signoff/pump.toml model --corner tt``) the pump bench took 2.4 and 2.8 minutes and the transistor-level step deck 2.4 and 2.6 minutes. In the sign-off run of 0c8c3d8, whose decks and circuits are those of 6f0bd1b, each whole-circuit run took 0.65 to 1.11 times its time in the run of 6f0bd1b, with the same time points. The whole sign-off run of ``signoff/pump.toml`` took 19.5 minutes on 8 cores, that of ``signoff/pump_core.toml`` 1.1 minutes, and the whole of ``.ci/run`` 22.9 minutes. The sign-off run of 016684a, before the model sent its delivering bit, gave the same fitted parameters and every other figure, and five differences of the model from the transistors that were at most 0.1 mV apart from those of d2aa34c: model_agreement 14.29 mV at ff_hot (14.18), model_ripple 4.47 mV at ss_cold (4.48), model_duty 2.18 points at ff_hot (2.18), and model_supply 2.39 and 0.75 % at tt and ss_cold (2.39 and 0.73). Runs over the plan's 5 CPU minutes stand in the pending item whole_circuit_cpu_time.
 
 Block benches
 -------------

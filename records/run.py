@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from model import BenchError, link_library, ngspice  # noqa: E402
 from measure.raw import load_raw  # noqa: E402
-from measure.waveform import MeasureError, crossings, time_mean  # noqa: E402
+from measure.model import run_ends  # noqa: E402
+from measure.waveform import MeasureError, time_mean  # noqa: E402
 
 RECORDS = {
     "refresh": "word-line bursts of a refresh cycle: 10 uA, and 16 bursts a millisecond of 32 openings of 200 uA for 25 ns, 50 ns apart",
@@ -68,11 +69,10 @@ def simulate(name, corner, sel, fitted):
 def figures(vectors, vdd, target):
     """Mean and ripple over whole burst cycles after the settling time, and the extremes and supply current."""
     time, vboot, run, supply = vectors["time"], vectors["v(vboot)"], vectors["v(xdut.run)"], -vectors["i(vsupply)"]
-    falls = crossings(time, run, vdd / 2, "fall")
-    falls = falls[falls >= SETTLE]
+    falls = run_ends(time, run, vdd, SETTLE)
     if len(falls) < 2:
         raise MeasureError(f"RUN falls {len(falls)} times after {SETTLE:g} s")
-    start, stop = float(falls[0]), float(falls[-1])
+    start, stop = falls[0], falls[-1]
     inside = (time >= start) & (time <= stop)
     mean = time_mean(time, vboot, start, stop)
     return {

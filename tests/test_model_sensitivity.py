@@ -1,4 +1,3 @@
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -10,12 +9,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
-from measure import model as measures, waveform  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 # the subcircuit's own parameters with SEL high, from the same fit as tt.par
-CAPACITANCE = "54.28p"
-DIVIDER_RESISTANCE = "3.409meg"
+CAPACITANCE = 54.28e-12
+DIVIDER_RESISTANCE = 3.409e6
 # the project rows on the model's differences from the transistors
 ROWS = {"ripple_mv": 15, "droop_mv": 15, "duty_pct": 5}
 SUPPLY_ROW_PCT = 10
@@ -29,18 +27,15 @@ def library():
 
 
 def run_step(folder, values):
-    """The model bench's step deck at tt with SEL high, on a parameter file of the given values."""
+    """The model bench's own step run at tt with SEL high, on a parameter file of the given values."""
     folder.mkdir(parents=True)
     header, cells = folder / "header.spice", folder / "cells.spice"
     header.write_text(".param vdd=1.2\n.param vref=0.8\n.param ibias=1u\n")
     cells.write_text("")
     parameters = folder / "wlpump.params"
     model.write_parameters(parameters, values)
-    model.link_library(folder)
-    text = model.bench_text("model_step", header, cells, {"sel": 1, "capacitance": CAPACITANCE, "divider_resistance": DIVIDER_RESISTANCE})
-    model.ngspice(folder, "model", text, dict(os.environ, WLPUMP_PARAMETERS=str(parameters)))
-    record = waveform.load(folder / "model.txt", ["vboot", "idd", "run"])
-    return measures.step_figures(record["time"], record["vboot"], record["idd"], record["run"], 1.2, model.STEP)
+    static = {"capacitance": CAPACITANCE, "resistance": DIVIDER_RESISTANCE}
+    return model.model_step(folder / "model", header, cells, parameters, static, 1, 1.2)
 
 
 def beyond_rows(base, changed):

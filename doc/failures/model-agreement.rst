@@ -8,7 +8,7 @@ Runs of the model bench and of the transistor-level step deck at tt, made while 
 - The pump's charge per burst. Driven by the ring and phase generators, the pump core delivers its first packet 1.8 to 2.2 ns after RUN rises, and after RUN falls it delivers the charge of another 2.3 to 3.3 ns. The phase bench's edges describe the drivers alone.
 - The pump's line. Near its target the pump's current hardly changes with VBOOT (1.15 mA at 2.134 V and 1.10 mA at 2.266 V with SEL low at tt), so a line through two points there met zero at 8.6 V. Running long, the same pump gives 0.23 mA at 3.24 V, and its open-circuit voltage is 3.51 V.
 - The comparator's delays depend on the tap's slope. At the slopes of the regulating loop at tt (1.9 mV/ns rising, 0.39 mV/ns falling) the comparator bench gives 5.07 and 12.5 ns, against 5.70 and 14.5 ns on its standard ramps of 1.3 and 0.25 mV/ns. With the standard delays the model's ripple was 16 mV over the transistors' at tt with SEL high.
-- The divider's tap. The speed-up capacitors that hold the tap ratio on a start-up ramp also make the tap follow a fast change of VBOOT at a ratio 15 % above the dc one (0.3395 against 0.2962 with SEL high at tt), relaxing with about 56 ns and 1.5 us; in the loop the tap led the dc ratio by up to 3.2 mV at the end of a burst. The model carries this relaxation in two parts fitted to a step, but with it alone the ripple at tt moved by less than 0.1 mV, because in the model the tap sits about 1 mV lower than on transistors when a burst starts; the comparator's delays at the loop's slopes brought the ripple difference from 16 to 11 mV.
+- The divider's tap. The speed-up capacitors that hold the tap ratio on a start-up ramp also make the tap follow a fast change of VBOOT at a ratio 15 % above the dc one (0.3395 against 0.2962 with SEL high at tt), relaxing with about 56 ns and 1.5 us; in the loop the tap led the dc ratio by up to 3.2 mV at the end of a burst. The model carries this relaxation in two parts fitted to a step. With the comparator bench's standard delays it moved the ripple at tt with SEL high by less than 0.1 mV, and the comparator's delays at the loop's slopes brought the ripple difference from 16 to 11 mV. With those delays the relaxation is needed: the model bench's model runs, repeated on a copy without it against the transistor runs of the sign-off run of d2aa34c, read a ripple difference of 15.6 mV at tt (81.1 against 65.5 mV with SEL low) where the model with it reads 12.4 mV, against the row's 15 mV.
 
 The first step deck also started VBOOT 1 % under its target, so the droop after the step held the overshoot of a start-up burst from the operating point, which the model and the transistors reach differently (29 mV apart with SEL low at tt). Both step decks now start VBOOT 1 % over the target, so that the pump first runs after the step and both decks reach the step at the same level.
 

@@ -31,7 +31,7 @@ A rhigh divider feeds a fraction of VBOOT to a continuous-time comparator with h
 
 ## Results
 
-Every figure in this section comes from the sign-off run that `.ci/run` made on a clean clone of revision 016684a: `signoff run signoff/pump.toml` for the whole pump and the blocks, and `signoff run signoff/pump_core.toml` for the core rows. Every figure that is not the model's equals that of the sign-off run of 6f0bd1b, which the earlier documents quote. The Netlist column says what each row simulates: the extracted core is Magic's extraction of the drawn pump core (`layout/fingers.py` joins its fingers) with `core_wells` and the other blocks as schematics, and the trip, divider and comparator figures come from the schematics of those blocks. Where two figures share a cell they are SEL low / high. Bold figures miss their limit and stand in `signoff/pending`.
+Every figure in this section comes from the sign-off run that `.ci/run` made on a clean clone of revision d2aa34c: `signoff run signoff/pump.toml` for the whole pump and the blocks, and `signoff run signoff/pump_core.toml` for the core rows. Every figure that is not the model's equals that of the sign-off run of 6f0bd1b, which the earlier documents quote. The Netlist column says what each row simulates: the extracted core is Magic's extraction of the drawn pump core (`layout/fingers.py` joins its fingers) with `core_wells` and the other blocks as schematics, and the trip, divider and comparator figures come from the schematics of those blocks. Where two figures share a cell they are SEL low / high. Bold figures miss their limit and stand in `signoff/pending`.
 
 | Row and figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -58,11 +58,11 @@ Every figure in this section comes from the sign-off run that `.ci/run` made on 
 | efficiency at 200 uA, SEL low (%) | min 45 %, tt, stretch | 49.8 |  |  | extracted core |
 | tap_ramp, divider bench, schematic (%, lowest on 1 to 15 mV/ns ramps) | min -0.25 % | 0.0561 | -0.0001 | -0.0935 | schematic |
 | comparator_idle, comparator bench, schematic (uA) | max 8 uA | 6.1 | 5.07 | 7.81 | schematic |
-| model_agreement, mean VBOOT at 200 uA, model against transistors (mV, worse range) | max 30 mV | 8.41 | 3.31 | 14.3 | model against the extracted core |
-| model_ripple, ripple at 200 uA, model against transistors (mV, worse range) | max 15 mV | 12.4 | 4.47 | 6.84 | model against the extracted core |
+| model_agreement, mean VBOOT at 200 uA, model against transistors (mV, worse range) | max 30 mV | 8.41 | 3.31 | 14.2 | model against the extracted core |
+| model_ripple, ripple at 200 uA, model against transistors (mV, worse range) | max 15 mV | 12.4 | 4.48 | 6.84 | model against the extracted core |
 | model_droop, droop after the 10 to 200 uA step, model against transistors (mV, worse range) | max 15 mV | 5.48 | 5.92 | **33.2** | model against the extracted core |
 | model_duty, RUN duty at 200 uA, model against transistors (points, worse range) | max 5 | 0.771 | 2.19 | 2.18 | model against the extracted core |
-| model_supply, mean supply current at 200 uA, model against transistors (%, worse range) | max 10 % | 2.39 | 0.751 | 0.845 | model against the extracted core |
+| model_supply, mean supply current at 200 uA, model against transistors (%, worse range) | max 10 % | 2.39 | 0.733 | 0.845 | model against the extracted core |
 | core_output, core_margin_low and core_margin_high, the extracted core alone at 200 uA (%, SEL low / high) | min -5 %; margins min 8.18 / 3.33 % | 46.5 / 20.5 | 28.4 / 7.18 | 60.6 / 31.8 | extracted core alone |
 
 The output-referred sigma of the comparator and divider offset, from 30 fixed-seed mismatch samples of the trip bench at tt on the schematic, is 0.571 % with SEL low and 0.587 % with SEL high (limit 1.667 %), and the goal vboot_mean_with_offset_pct reads 3.31 % (limit 5 %).
@@ -101,7 +101,7 @@ The comparator's cross-coupled loads drawn at the diodes' width was tried on a c
 
 ![pump core layout](doc/plots/pump_core_layout.png)
 
-| Check, in the sign-off run of 016684a | Result |
+| Check, in the sign-off run of d2aa34c | Result |
 |---|---|
 | area | 171,250 um2 |
 | DRC, the kit's KLayout deck (`signoff run signoff/pump_core.toml`) | 0 errors |
@@ -118,13 +118,13 @@ The main job, the function bench at the typical corner in both ranges with its f
 
     make function SEL=0 && make function SEL=1
 
-Each run builds the layout and its extraction first, and prints the bench's figures, among them `attempts`, `works`, `t_start_us`, `well_forward_mv` and `pwell_dip_mv`, with the rows that they meet or miss. In the sign-off run of 016684a the two runs at tt took 4.39 and 4.76 minutes of analysis time with eight runs sharing eight cores. `make enable SEL=1` runs the enable bench the same way.
+Each run builds the layout and its extraction first, and prints the bench's figures, among them `attempts`, `works`, `t_start_us`, `well_forward_mv` and `pwell_dip_mv`, with the rows that they meet or miss. In the sign-off run of d2aa34c the two runs at tt took 4.5 and 5.1 minutes of analysis time with eight runs sharing eight cores. `make enable SEL=1` runs the enable bench the same way.
 
 The tests of the measurements and of the model, which build the model first:
 
     python3 -m pytest -q tests
 
-`bash .ci/run` installs what it uses, builds the model, runs the tests, builds the pump core layout, checks it with the project's own rule script and extracts it, and then runs `signoff run` on every configuration in `signoff/` (`pump.toml` and `pump_core.toml`); it prints the open items, each configuration's checks and its last line, SIGNOFF OPEN for `pump.toml` and SIGNOFF PASS for `pump_core.toml` at this revision, and took 25.5 minutes on 8 cores on a clean clone of 016684a.
+`bash .ci/run` installs what it uses, builds the model, runs the tests, builds the pump core layout, checks it with the project's own rule script and extracts it, and then runs `signoff run` on every configuration in `signoff/` (`pump.toml` and `pump_core.toml`); it prints the open items, each configuration's checks and its last line, SIGNOFF OPEN for `pump.toml` and SIGNOFF PASS for `pump_core.toml` at this revision, and took 22.9 minutes on 8 cores on a clean clone of d2aa34c.
 
 Outside CI, `make curves` runs the regulate bench at tt at five loads in both ranges for the datasheet's load curve, `python3 doc/plots/datasheet.py` draws the datasheet's curves from a sign-off run and those runs, and `make records`, after a sign-off run, runs the model's long load profiles at the three corners in both ranges with the parameters that the model bench fitted in that run, which rewrites `doc/records.rst` and its plots.
 
