@@ -78,6 +78,7 @@ The open items of `signoff/pending`, each with its figures and recorded attempts
 | comparator_rising_delay, crossings | the comparator misses the plan's rising delay everywhere and its falling delay at three crossings |
 | ripple_stretch | the stretch ripple row, 50 mV, is missed at tt and ff_hot |
 | pump:spec:model_droop | at ff_hot the comparator's enable leaves the tap high at the step of the transistor-level deck, so the model's droop is 33.2 mV short (doc/failures/model-agreement.rst) |
+| report_netlist_label | tool: the sign-off's report labels every whole-pump row as schematic, although the decks simulate the extracted core, as the Netlist column above says |
 
 The provenance of earlier figures, the block-bench figures and the cost of each run are in `doc/runs.rst`.
 
