@@ -54,39 +54,41 @@ Electrical characteristics
 
 Every figure in this table comes from the sign-off run ``signoff run signoff/pump.toml`` that ``.ci/run`` made on a clean clone of revision d2aa34c; every figure that is not the model's equals that of the sign-off run of 6f0bd1b. The whole-circuit figures simulate Magic's extraction of the drawn pump core, with ``core_wells`` and the other blocks as schematics; the offset, tap and comparator figures come from the schematics of the divider and comparator, and the model agreement rows compare the real-number model with the extracted core. Minimum and maximum are taken over the three corners and, where the row names no range, both ranges and loads; typical is tt. Figures that miss their limit stand in ``signoff/pending`` (see Open items).
 
-==================================================== ============== ====== ===== ===== =======================
-Row and conditions                                   Limit          Min    Typ   Max   Where min and max are
-==================================================== ============== ====== ===== ===== =======================
-mean VBOOT error, 200 uA, SEL low (%)                -5 to 5        -0.106 0.359 0.468 ss_cold, ff_hot
-mean VBOOT error, 200 uA, SEL high (%)               -5 to 5        -0.149 0.237 0.237 ss_cold, tt
-mean VBOOT error, no load, SEL low (%)               -5 to 5        0.634  0.956 1.55  ss_cold, ff_hot
-mean VBOOT error, no load, SEL high (%)              -5 to 5        0.389  0.708 0.998 ss_cold, ff_hot
-mean VBOOT error with 3-sigma offset, worst case (%) at most 5                   3.31  goal of the run
-offset sigma, output-referred, SEL low (%)           at most 1.667         0.571       tt, 30 samples
-offset sigma, output-referred, SEL high (%)          at most 1.667         0.587       tt, 30 samples
-ripple, 200 uA, SEL low (mV)                         at most 100    44.6   66.1  85.1  ss_cold, ff_hot
-ripple, 200 uA, SEL high (mV)                        at most 100    43.5   65.2  87.5  ss_cold, ff_hot
-ripple, 200 uA, stretch (mV)                         at most 50     43.5         87.5  missed at tt and ff_hot
-start-up, EN to within 5 % of 2.7 V (us)             at most 5      0.154  0.268 0.670 ff_hot, ss_cold
-droop, 10 to 200 uA step in 10 ns, SEL high (mV)     at most 120    26.7   39.9  39.9  ff_hot, tt
-overshoot after EN, both ranges (%)                  at most 5      -0.269       2.17  ss_cold, ff_hot
-back in band after EN low under 200 uA (us)          at most 2      0.083        0.592 ff_hot, ss_cold
-overshoot after EN low under 200 uA (%)              at most 5      0.281        2.05  ss_cold, ff_hot
-standby supply current, no load (uA)                 at most 40     8.94         20.2  ss_cold, ff_hot
-supply power, 200 uA, SEL low, tt (mW)               at most 1.8           0.887
-efficiency, 200 uA, SEL low, tt, stretch (%)         at least 45           49.8
-device voltage over its kit rating (%)               at most 100    75.4         101.9 ss_cold, ff_hot (unmet)
-forward bias of a junction into the substrate (mV)   at most 300    101          551   ss_cold, ff_hot (unmet)
-divider tap error on start-up ramps (%)              at least -0.25 -0.094 0.056 0.305 ff_hot
-comparator idle current (uA)                         at most 8      5.07   6.10  7.81  ss_cold, ff_hot
-model agreement, mean VBOOT at 200 uA (mV)           at most 30     3.31   8.41  14.2  ss_cold, ff_hot
-model agreement, ripple at 200 uA (mV)               at most 15     4.48   12.4  12.4  ss_cold, tt
-model agreement, droop after the step (mV)           at most 15     5.48   5.48  33.2  tt, ff_hot (unmet)
-model agreement, RUN duty at 200 uA (points)         at most 5      0.771  0.771 2.19  tt, ss_cold
-model agreement, supply current at 200 uA (%)        at most 10     0.733  2.39  2.39  ss_cold, tt
-==================================================== ============== ====== ===== ===== =======================
+====================================================== ============== ====== ===== ===== =======================
+Row and conditions                                     Limit          Min    Typ   Max   Where min and max are
+====================================================== ============== ====== ===== ===== =======================
+mean VBOOT error, 200 uA, 0.3 to 1.3 us, SEL low (%)   -5 to 5        -0.106 0.359 0.468 ss_cold, ff_hot
+mean VBOOT error, 200 uA, 0.3 to 1.3 us, SEL high (%)  -5 to 5        -0.149 0.237 0.237 ss_cold, tt
+mean VBOOT error, no load, SEL low (%)                 -5 to 5        0.634  0.956 1.55  ss_cold, ff_hot
+mean VBOOT error, no load, SEL high (%)                -5 to 5        0.389  0.708 0.998 ss_cold, ff_hot
+mean VBOOT error with 3-sigma offset, worst case (%)   at most 5                   3.31  goal of the run
+offset sigma, output-referred, SEL low (%)             at most 1.667         0.571       tt, 30 samples
+offset sigma, output-referred, SEL high (%)            at most 1.667         0.587       tt, 30 samples
+ripple, 200 uA, SEL low (mV)                           at most 100    44.6   66.1  85.1  ss_cold, ff_hot
+ripple, 200 uA, SEL high (mV)                          at most 100    43.5   65.2  87.5  ss_cold, ff_hot
+ripple, 200 uA, stretch (mV)                           at most 50     43.5         87.5  missed at tt and ff_hot
+start-up, EN to within 5 % of 2.7 V, 10 uA load (us)   at most 5      0.154  0.268 0.670 ff_hot, ss_cold
+droop, 10 to 200 uA step in 10 ns, SEL high (mV)       at most 120    26.7   39.9  39.9  ff_hot, tt
+overshoot after EN, both ranges (%)                    at most 5      -0.269       2.17  ss_cold, ff_hot
+back in band after EN low under 200 uA (us)            at most 2      0.083        0.592 ff_hot, ss_cold
+overshoot after EN low under 200 uA (%)                at most 5      0.281        2.05  ss_cold, ff_hot
+standby supply current, no load (uA)                   at most 40     8.94         20.2  ss_cold, ff_hot
+supply power, 200 uA, SEL low, tt (mW)                 at most 1.8           0.887
+efficiency, 200 uA, SEL low, tt, stretch (%)           at least 45           49.8
+device voltage over its kit rating (%)                 at most 100    75.4         101.9 ss_cold, ff_hot (unmet)
+forward bias of a junction into the substrate (mV)     at most 300    101          551   ss_cold, ff_hot (unmet)
+divider tap error on start-up ramps (%)                at least -0.25 -0.094 0.056 0.305 ff_hot
+comparator idle current (uA)                           at most 8      5.07   6.10  7.81  ss_cold, ff_hot
+model agreement, mean VBOOT at 200 uA (mV)             at most 30     3.31   8.41  14.2  ss_cold, ff_hot
+model agreement, ripple at 200 uA (mV)                 at most 15     4.48   12.4  12.4  ss_cold, tt
+model agreement, droop after the step (mV)             at most 15     5.48   5.48  33.2  tt, ff_hot (unmet)
+model agreement, RUN duty at 200 uA (points)           at most 5      0.771  0.771 2.19  tt, ss_cold
+model agreement, supply current at 200 uA (%)          at most 10     0.733  2.39  2.39  ss_cold, tt
+====================================================== ============== ====== ===== ===== =======================
 
 The device voltage and the junction rows are judged on every whole-circuit bench: the function bench from rest, the regulate benches from their settling time on, and the enable bench from EN's fall on. The pump starts, regulates and recovers from the load step (the row function) at tt in both ranges and at ff_hot with SEL high; at ss_cold and at ff_hot with SEL low only its junction figure misses. Forward bias beyond 300 mV comes where a stage restarts with its well at the stage output, after an idle or when EN rises again under load, and at ss_cold on the first edges from rest, where a falling plate takes the n+ drain of its rest device below ground. The input switches' n+ drains dip below their p-wells by up to 608 mV on each packet at ff_hot (``pwell_dip_mv``); that junction's current stays between the stage input and the plate.
+
+The start-up row comes from the function bench, whose load is 10 uA from EN; a start-up under 200 uA takes longer. The mean errors at 200 uA come from the regulate bench over the whole burst cycles between 0.3 and 1.3 us, with EN rising at 20 ns and VBOOT starting 1 % under its target. In that window the divider's tap has not settled: EN's kick on the tap and the slow excess of the speed-up capacitors (the slow time of the model's fitted parameters, 0.85 to 1.65 us) still decay and hold the tap above its dc level, so VBOOT regulates low there, and the settled mean lies higher at ff_hot.
 
 Supply current and decoupling
 -----------------------------

@@ -246,6 +246,12 @@ Review of the corners and the drawn core
      - Corrected from the runs: the reservoir cuts the overshoot by a third; the plates rest 0.55 to 0.61 V below their stage inputs, on the p-well junction; EN is low for the function bench's first 20 ns; the selector width comment gives the well-lag figures; the divider switch is 234 Ohm at ss_cold and moves the tap ratio by 0.02 %.
      - ``circuits/pump_core.spice``, ``circuits/divider.py``, this table
      - The divider switch's resistance is from a dc operating point of the kit's model at ss, -40 C and a 1.08 V gate (164 Ohm at ff, 125 C, 1.32 V).
+   * - DR-23
+     - Start-up and the 200 uA means were quoted without their load and window.
+     - minor
+     - The rows name them: 10 uA from EN; 0.3 to 1.3 us, before the divider settles.
+     - README results; datasheet electrical characteristics
+     - No figure changed.
 
 Review of the revised plan
 --------------------------

@@ -37,11 +37,11 @@ Every figure in this section comes from the sign-off run that `.ci/run` made on 
 |---|---|---|---|---|---|
 | function_tt and function (works, SEL low / high) | min 1 | 1 / 1 | **0** / **0** | **0** / 1 | extracted core |
 | rating, function bench (stress_pct, SEL low / high) | max 100 % | 78.8 / 88.8 | 77 / 85.7 | 83.1 / 92.3 | extracted core |
-| startup (t_start_us, SEL high) | max 5 us | 0.268 | 0.67 | 0.154 | extracted core |
+| startup, 10 uA load from EN (t_start_us, SEL high) | max 5 us | 0.268 | 0.67 | 0.154 | extracted core |
 | droop (droop_mv, SEL high) | max 120 mV | 39.9 | 29.4 | 26.7 | extracted core |
 | overshoot after EN (vboot_peak_pct, SEL low / high) | max 5 % | 1.13 / 0.669 | 0.0229 / -0.269 | 2.17 / 1.63 | extracted core |
 | well_forward, function bench (mV, SEL low / high) | max 300 mV | 272 / 230 | **382** / **401** | **364** / 297 | extracted core |
-| vboot_mean at 200 uA (%, SEL low / high) | -5 to 5 % | 0.359 / 0.237 | -0.106 / -0.149 | 0.468 / 0.18 | extracted core |
+| vboot_mean at 200 uA, 0.3 to 1.3 us, divider not settled (%, SEL low / high) | -5 to 5 % | 0.359 / 0.237 | -0.106 / -0.149 | 0.468 / 0.18 | extracted core |
 | vboot_mean with no load (%, SEL low / high) | -5 to 5 % | 0.956 / 0.708 | 0.634 / 0.389 | 1.55 / 0.998 | extracted core |
 | ripple at 200 uA (mV, SEL low / high) | max 100 mV (stretch 50) | 66.1 / 65.2 | 44.6 / 43.5 | 85.1 / 87.5 | extracted core |
 | standby, no load (uA, SEL low / high) | max 40 uA | 10.6 / 11.5 | 8.94 / 10.1 | 18.1 / 20.2 | extracted core |
@@ -64,6 +64,8 @@ Every figure in this section comes from the sign-off run that `.ci/run` made on 
 | model_duty, RUN duty at 200 uA, model against transistors (points, worse range) | max 5 | 0.771 | 2.19 | 2.18 | model against the extracted core |
 | model_supply, mean supply current at 200 uA, model against transistors (%, worse range) | max 10 % | 2.39 | 0.733 | 0.845 | model against the extracted core |
 | core_output, core_margin_low and core_margin_high, the extracted core alone at 200 uA (%, SEL low / high) | min -5 %; margins min 8.18 / 3.33 % | 46.5 / 20.5 | 28.4 / 7.18 | 60.6 / 31.8 | extracted core alone |
+
+The start-up figures are taken with 10 uA of load from EN; a start-up under 200 uA takes longer. The means at 200 uA are taken over the whole burst cycles between 0.3 and 1.3 us of the regulate bench, whose EN rises at 20 ns with VBOOT 1 % under its target. The divider's tap has not settled in that window, so VBOOT regulates low there, and the settled mean lies higher at ff_hot; the datasheet's electrical characteristics give the cause.
 
 The output-referred sigma of the comparator and divider offset, from 30 fixed-seed mismatch samples of the trip bench at tt on the schematic, is 0.571 % with SEL low and 0.587 % with SEL high (limit 1.667 %), and the goal vboot_mean_with_offset_pct reads 3.31 % (limit 5 %).
 
