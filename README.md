@@ -65,7 +65,7 @@ Every figure in this section comes from the sign-off run that `.ci/run` made on 
 | model_supply, mean supply current at 200 uA, model against transistors (%, worse range) | max 10 % | 2.39 | 0.733 | 0.845 | model against the extracted core |
 | core_output, core_margin_low and core_margin_high, the extracted core alone at 200 uA (%, SEL low / high) | min -5 %; margins min 8.18 / 3.33 % | 46.5 / 20.5 | 28.4 / 7.18 | 60.6 / 31.8 | extracted core alone |
 
-The start-up figures are taken with 10 uA of load from EN; a start-up under 200 uA takes longer. The means at 200 uA are taken over the whole burst cycles between 0.3 and 1.3 us of the regulate bench, whose EN rises at 20 ns with VBOOT 1 % under its target. The divider's tap has not settled in that window, so VBOOT regulates low there, and the settled mean lies higher at ff_hot; the datasheet's electrical characteristics give the cause.
+The 200 uA means are taken before the divider has settled, and the settled mean lies higher at ff_hot; the datasheet's electrical characteristics give the window and its cause.
 
 The output-referred sigma of the comparator and divider offset, from 30 fixed-seed mismatch samples of the trip bench at tt on the schematic, is 0.571 % with SEL low and 0.587 % with SEL high (limit 1.667 %), and the goal vboot_mean_with_offset_pct reads 3.31 % (limit 5 %).
 
